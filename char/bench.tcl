@@ -99,7 +99,10 @@ proc char::settle_time {p} {
     set load [dict get $p load]
     set out [expr {[dict exists $p out] ? [dict get $p out] : ""}]
     set cmax [expr {$out eq "" ? 1.0 : [pin_attr $d $out max_capacitance 1.0]}]
-    set k [expr {8.0 / $cmax * [dict get $::char::corner_slow [dict get $p corner]]}]
+    # a description may give its own ns per pF (a pad driver's max_capacitance is not
+    # where it makes a 1.5 ns edge)
+    set k [expr {([dict exists $d settle_ns_per_pf] ? [dict get $d settle_ns_per_pf] : 8.0 / $cmax) \
+        * [dict get $::char::corner_slow [dict get $p corner]]}]
     set t [expr {(max(0.5, 3.0 * $trf) + $k * $load) * [dict get $p settle]}]
     return [expr {$t * 1e-9}]
 }
@@ -123,6 +126,10 @@ proc char::deck_header {cell corner kind {net ""}} {
     lappend L ".temp [corner $corner temp]"
     if {$kind eq "op"} {
         lappend L ".option gmin=1e-15"
+    } else {
+        # gear integration: trapezoidal stopped with "timestep too small" at the
+        # enable edge of a pad-size tri-state driver after a 100 ns window
+        lappend L ".option method=gear"
     }
     set conn {}
     set sup [dict get $d supplies]
@@ -180,7 +187,7 @@ proc char::point_tran {p idx} {
     foreach q [pins_dir $d input] {
         if {$q eq $pin} {
             set v1 [expr {$first_rise ? 0 : $vdd}]; set v2 [expr {$first_rise ? $vdd : 0}]
-            lappend C "alter @v_$q\[pulse\] = \[ $v1 $v2 [num $td] [num $trf] [num $trf] [num $tset] 1 \]"
+            set pulse "alter @v_$q\[pulse\] = \[ $v1 $v2 [num $td] [num $trf] [num $trf] [num $tset] 1 \]"
         } else {
             if {![dict exists $side $q]} { error "[dict get $p id]: no side value for input $q" }
             set v [expr {[dict get $side $q] ? $vdd : 0}]
@@ -195,7 +202,10 @@ proc char::point_tran {p idx} {
         lappend C "alter cl_$o [num $c]"
         if {[pin_attr $d $o three_state] ne ""} {
             if {$type eq "tri" && $o eq $out} {
-                set rp [expr {[dict exists $p rpull] ? [dict get $p rpull] : 1e5}]
+                # the pull: the point's, else the cell's (a pad driver's own pin
+                # capacitance would hold a 100 kohm pull for ns), else 100 kohm
+                set rp [expr {[dict exists $p rpull] ? [dict get $p rpull] : \
+                    ([dict exists $d rpull] ? [dict get $d rpull] : 1e5)}]
                 lappend C "alter rp_$o [num $rp]"
                 lappend C "alter @vp_$o\[dc\] = [expr {[dict get $p data] ? 0 : $vdd}]"
             } else {
@@ -203,6 +213,23 @@ proc char::point_tran {p idx} {
             }
         }
     }
+    # Static supply current of the state each window ends in (window 1: the pin at
+    # v2, window 2: back at v1), from an operating point: what is taken off a
+    # window's energy as leakage x window.  (The current at the window's end is not
+    # static: at pad loads the load and the junctions are still moving there.)
+    if {$type in {arc tri}} {
+        foreach w {1 2} v [list $v2 $v1] {
+            lappend C "alter @v_$pin\[pulse\] = \[ $v $v 1 1p 1p 1 2 \]" "op"
+            set k 0
+            dict for {s ty} [dict get $d supplies] {
+                if {$ty ni {primary_power nwell backup_power internal_power}} continue
+                lappend C "let st_tmp = i(v_$s)" "set st${w}_$k = \"\$&st_tmp\""
+                incr k
+            }
+            lappend C "destroy all"
+        }
+    }
+    lappend C $pulse
     lappend C "tran [num $tmax] [num [expr {$tstop * 1.001 + 1e-12}]] 0 [num $tmax]"
     set h [num [expr {$vdd / 2.0}]]
     set e1 [expr {$first_rise ? "rise" : "fall"}]
@@ -228,6 +255,15 @@ proc char::point_tran {p idx} {
         foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
             lappend C "meas tran ve${w}_$o find v([node $o]) at=[num $we]"
             lappend m ve${w}_$o
+        }
+        # the measured output at the window's start and its extremes in it: the
+        # load's share of the window (see derive)
+        if {$type in {arc tri}} {
+            set no_ [node [dict get $p out]]
+            lappend C "meas tran vs${w} find v($no_) at=[num $ws]"
+            lappend C "meas tran vlo${w} min v($no_) from=[num $ws] to=[num $we]"
+            lappend C "meas tran vhi${w} max v($no_) from=[num $ws] to=[num $we]"
+            lappend m vs$w vlo$w vhi$w
         }
     }
     if {$type eq "arc"} {
@@ -263,6 +299,9 @@ proc char::point_tran {p idx} {
     }
     set echo "echo \"R $idx"
     foreach v $m { append echo " $v \$&$v" }
+    if {$type in {arc tri}} {
+        for {set k 0} {$k < [llength $pw]} {incr k} { append echo " st1_$k \$st1_$k st2_$k \$st2_$k" }
+    }
     append echo "\""
     lappend C $echo
     lappend C "destroy all"
@@ -303,13 +342,32 @@ proc char::point_op {p idx} {
 }
 
 # ---- turning raw measures into results -----------------------------------------
+# 1 when the measured output of a tran point is not within 2 % of a rail at the
+# end of a window (window 2 of a tri point releases the output: not checked)
+proc char::unsettled {p raw} {
+    set vdd [corner [dict get $p corner] vdd]
+    set o [dict get $p out]
+    foreach w {1 2} {
+        if {[dict get $p type] eq "tri" && $w == 2} continue
+        set v [dict get $raw ve${w}_$o]
+        if {![string is double -strict $v]} { return 1 }
+        if {abs($v) > 0.02 * $vdd && abs($v - $vdd) > 0.02 * $vdd} { return 1 }
+    }
+    return 0
+}
 proc char::derive {p raw meta} {
     set cell [dict get $p cell]; set d [desc $cell]
     set vdd [corner [dict get $p corner] vdd]
     set type [dict get $p type]
     set r [dict create]
     foreach {k v} $raw {
-        if {![string is double -strict $v]} { error "[dict get $p id]: measure $k failed ($v)" }
+        if {[string is double -strict $v]} continue
+        # a delay or transition that did not complete inside a window whose output
+        # had not settled is a window too short for this load: re-run it longer
+        if {$type in {arc tri} && [regexp {^[dst][12]$} $k] && [unsettled $p $raw]} {
+            return [dict create settled 0]
+        }
+        error "[dict get $p id]: measure $k failed ($v)"
     }
     if {$type eq "leak"} {
         # power drawn from every source (supplies and inputs at a level), nW
@@ -338,6 +396,8 @@ proc char::derive {p raw meta} {
             if {abs($v) > $tol && abs($v - $vdd) > $tol} {
                 # a Z output sits anywhere; only the measured output must settle
                 if {$type eq "tri" && ($o ne [dict get $p out] || $w == 2)} continue
+                # an input-capacitance point: a three-state output may float (Z)
+                if {$type eq "cap" && [pin_attr $d $o three_state] ne ""} continue
                 set settled 0
             }
         }
@@ -348,10 +408,35 @@ proc char::derive {p raw meta} {
     dict for {s ty} [dict get $d supplies] {
         if {$ty in {primary_power nwell backup_power internal_power}} { lappend pw $s }
     }
+    # Static current: for arc and tri points the operating point of the state the
+    # window ends in (point_tran), otherwise the current at the window's end.
+    # The load's share of a window: C x VDD x what the output rose in it, which VPWR
+    # supplied: from its lowest point to the end when the window's edge rises, and
+    # from the start to its highest point when the edge falls (at pad loads the
+    # previous rise is still finishing when the window starts).
+    set out [expr {[dict exists $p out] ? [dict get $p out] : ""}]
+    if {$type eq "arc"} {
+        set up1 [expr {[dict get $p sense] eq "positive_unate"}]
+    } elseif {$type eq "tri"} {
+        set up1 [dict get $p data]
+    }
     foreach w {1 2} ws [list $t1s $t1e] we [list $t1e $tstop] {
         set e 0.0
+        set dq($w) 0.0
+        if {$type in {arc tri}} {
+            set up [expr {$w == 1 ? $up1 : !$up1}]
+            if {$up} {
+                set rose [expr {[dict get $raw ve${w}_$out] - [dict get $raw vlo$w]}]
+            } else {
+                set rose [expr {[dict get $raw vhi$w] - [dict get $raw vs$w]}]
+            }
+            # (window 2 of a tri point releases the output to the pull: not VPWR's)
+            if {$type eq "tri" && $w == 2} { set rose 0.0 }
+            set dq($w) [expr {$load * $vdd * max(0.0, $rose) * 1e12}]
+        }
         for {set k 0} {$k < [llength $pw]} {incr k} {
-            set e [expr {$e - $vdd * ([dict get $raw e${w}_$k] - [dict get $raw l${w}_$k] * ($we - $ws))}]
+            set lk [dict get $raw [expr {$type in {arc tri} ? "st${w}_$k" : "l${w}_$k"}]]
+            set e [expr {$e - $vdd * ([dict get $raw e${w}_$k] - $lk * ($we - $ws))}]
         }
         set q [expr {-([dict get $raw q$w] - [dict get $raw ql$w] * ($we - $ws))}]
         set E($w) [expr {$e * 1e12}]
@@ -362,7 +447,6 @@ proc char::derive {p raw meta} {
     set cf [expr {$first_rise ? abs($Q(2)) : abs($Q(1))}]
     dict set r cin_rise [expr {$cr / $vdd * 1e12}]
     dict set r cin_fall [expr {$cf / $vdd * 1e12}]
-    set cv2 [expr {$load * $vdd * $vdd * 1e12}]
     if {$type eq "arc"} {
         set pos [expr {[dict get $p sense] eq "positive_unate"}]
         # window 1: input rises; output rises if positive unate
@@ -376,9 +460,10 @@ proc char::derive {p raw meta} {
         dict set r tran1090_fall [expr {[dict get $raw t$w_of] * 1e9}]
         dict set r etotal_rise $E($w_or)
         dict set r etotal_fall $E($w_of)
-        # internal energy (pJ): the rising output edge draws C*V^2 for the load from the supply
-        dict set r energy_rise [expr {$E($w_or) - $cv2}]
-        dict set r energy_fall $E($w_of)
+        # internal energy (pJ): the rising output edge draws C x VDD x (its swing) for
+        # the load from the supply (C V^2 once settled)
+        dict set r energy_rise [expr {$E($w_or) - $dq($w_or)}]
+        dict set r energy_fall [expr {$E($w_of) - $dq($w_of)}]
     } elseif {$type eq "tri"} {
         dict set r enable_delay [expr {[dict get $raw d1] * 1e9}]
         dict set r enable_tran [expr {[dict get $raw s1] * 1e9}]
@@ -387,7 +472,7 @@ proc char::derive {p raw meta} {
         dict set r etotal_enable $E(1)
         dict set r etotal_disable $E(2)
         set data [dict get $p data]
-        dict set r energy_enable [expr {$E(1) - ($data ? $cv2 : 0)}]
+        dict set r energy_enable [expr {$E(1) - $dq(1)}]
         dict set r energy_disable $E(2)
     }
     return $r

@@ -22,7 +22,7 @@ module uxpadrow__buf_4 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.11882, 0.14109);
+        (A +=> X) = (0.11887, 0.14076);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -22,7 +22,7 @@ module uxpadrow__inv_2 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.074534, 0.050703);
+        (A -=> Y) = (0.074238, 0.050407);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -22,7 +22,7 @@ module uxpadrow__inv_4 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.061435, 0.043271);
+        (A -=> Y) = (0.06117, 0.042984);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

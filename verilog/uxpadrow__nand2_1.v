@@ -24,8 +24,8 @@ module uxpadrow__nand2_1 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.10604, 0.058327);
-        (B -=> Y) = (0.12676, 0.065084);
+        (A -=> Y) = (0.10576, 0.058002);
+        (B -=> Y) = (0.1264, 0.064937);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -24,8 +24,8 @@ module uxpadrow__nor2_1 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.11111, 0.077956);
-        (B -=> Y) = (0.09159, 0.065183);
+        (A -=> Y) = (0.11079, 0.077572);
+        (B -=> Y) = (0.091299, 0.064885);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -22,7 +22,7 @@ module uxpadrow__rcvbuf_2 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.12928, 0.11296);
+        (A +=> X) = (0.12937, 0.11286);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -22,7 +22,7 @@ module uxpadrow__schmitt_2 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.15602, 0.17746);
+        (A +=> X) = (0.15586, 0.1773);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

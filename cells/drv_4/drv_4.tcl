@@ -1,0 +1,16 @@
+# uxpadrow__drv_4: X = A, pad-facing output driver of drive 4.
+# Split skewed pre-driver (kit_drivers.tcl) driving a 2-finger output stage:
+#   NG = !A: NMOS 0.50/0.15 down (hard), PMOS 0.60/0.30 up (gentle)
+#   PG = !A: PMOS 0.60/0.15 up (hard),   NMOS 0.50/0.30 down (gentle)
+#   output: NMOS 2 x 1.00 um, PMOS 2 x 2.00 um (L 0.15)
+uxp::cell_begin uxpadrow__drv_4 8
+uxp::nwell_band
+set pre [uxp::split_predriver [uxp::col 0] [uxp::t diff_x0] \
+    {w 0.50 l 0.15} {w 0.50 l 0.30} {w 0.60 l 0.30} {w 0.60 l 0.15}]
+set xg [uxp::gap_col [dict get $pre x1]]
+set ost [uxp::output_stage [uxp::after_gap $xg] 2 1.00 2.00]
+uxp::route_ng $pre $ost $xg
+uxp::route_pg $pre $ost $xg
+uxp::bar_pin A [uxp::col 2] $pre
+uxp::drive_pin X [lindex [dict get $ost drains] 0]
+uxp::power_pins

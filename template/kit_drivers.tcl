@@ -1,0 +1,305 @@
+# Kit procedures for the pad-facing output drivers (drv_*, ebuf_*, drvslew_*).
+# Same conventions as kit.tcl: coordinates in um, devices as the dicts that
+# uxp::nfet / uxp::pfet return.
+#
+# A driver is a split pre-driver and an output stage:
+#   PG drives the output PMOS gate, NG the output NMOS gate.  PG is pulled up
+#   hard (PMOS off fast) and down gently (PMOS on late); NG is pulled down hard
+#   (NMOS off fast) and up gently (NMOS on late): the output stage breaks
+#   before it makes, so it never conducts from VPWR to VGND.
+#
+# Routing plan inside the NMOS/PMOS gap (the gate bars leave no li1 track there):
+#   NG  pre-driver column c0 -> li1 under the VGND rail -> li1 up the gap column
+#       between pre-driver and output stage -> output NMOS gate bar (li1)
+#   PG  pre-driver column c2 -> met1 across the gap -> mcon on the output PMOS
+#       gate bar, extended left into the gap column
+#   X   output drains -> a wide met1 bar across the output stage
+
+# Drive data of the routes below (um).
+namespace eval uxp {
+    variable D
+    array set D {
+        li_under_rail_y0  0.10
+        li_under_rail_y1  0.27
+        pg_y              2.64
+        x_bar_y0          1.95
+        x_bar_y1          2.38
+        li_space          0.17
+        diff_space        0.27
+    }
+}
+
+# Two single-finger devices of one polarity sharing their middle (source)
+# column: cols {c0 c1 c2}, c1 the shared source.  p1 and p2 are the devices'
+# parameters (w, l, type) merged over the kit defaults: p1 is the finger
+# between c0 and c1, p2 the finger between c1 and c2.  Both fingers must have
+# the same w (a step in the diffusion beside a gate breaks poly.4); strength
+# differs by l.  The gate heads are merged into one bar (one net).
+proc uxp::mos_pair {pol x p1 p2} {
+    if {[dict get $p1 w] != [dict get $p2 w]} { error "mos_pair: fingers of one pair must have one w" }
+    set dev [expr {$pol eq "n" ? "nfet" : "pfet"}]
+    set d1 [fix_cols [$dev $x {*}$p1 nf 1]]
+    # the second device's diffusion starts col0 left of the first one's last
+    # contact column: the two contact columns coincide
+    variable G
+    set x2 [expr {[lindex [dict get $d1 cols] 1] - $G(col0)}]
+    set d2 [fix_cols [$dev $x2 {*}$p2 nf 1]]
+    lassign [dict get $d1 gbar] a0 b0 a1 b1
+    lassign [dict get $d2 gbar] c0 d0 c1 d1_
+    # one poly + li1 bar over both gate heads (poly head = contact + 0.08)
+    rect poly [expr {$a0-0.08}] [expr {$b0-0.08}] [expr {$c1+0.08}] [expr {$d1_+0.08}]
+    rect locali $a0 $b0 $c1 $d1_
+    set cols [list [lindex [dict get $d1 cols] 0] [lindex [dict get $d1 cols] 1] [lindex [dict get $d2 cols] 1]]
+    return [dict create pol $pol x0 [dict get $d1 x0] x1 [dict get $d2 x1] \
+        y0 [expr {min([dict get $d1 y0],[dict get $d2 y0])}] \
+        y1 [expr {max([dict get $d1 y1],[dict get $d2 y1])}] \
+        cols $cols gbar [list $a0 $b0 $c1 $d1_] d1 $d1 d2 $d2]
+}
+
+# Diffusion width of a pair (generator geometry, measured: nf=1 contact
+# columns are l + 0.29 um apart for w >= 0.5 um)
+proc uxp::pair_w {l1 l2} {
+    variable G
+    return [expr {2*$G(col0) + $l1 + 0.29 + $l2 + 0.29}]
+}
+
+# The skewed split pre-driver: an NMOS pair and a PMOS pair whose c2 columns
+# line up (the PMOS pair is wider when its weak finger is long).
+#   c0 = NG: NMOS pn1 down (hard), PMOS pp1 up (gentle: long l)
+#   c1 = sources (VGND / VPWR)
+#   c2 = PG: NMOS pn2 down, PMOS pp2 up (hard)
+# Gates: li1 gate column at gx (left of the pairs) joins the two gate bars.
+# NG crosses the gap in met1 at the PMOS c0 above y_jog and at the NMOS c0
+# below it; PG at c2.
+# Returns {n p ng_n ng_p pg x1}: ng_n/ng_p the NMOS/PMOS c0, pg the c2 column.
+proc uxp::split_predriver {gx x pn1 pn2 pp1 pp2} {
+    set wp [pair_w [dict get $pp1 l] [dict get $pp2 l]]
+    set wn [pair_w [dict get $pn1 l] [dict get $pn2 l]]
+    set p [mos_pair p $x $pp1 $pp2]
+    set n [mos_pair n [expr {$x + $wp - $wn}] $pn1 $pn2]
+    lassign [dict get $n cols] nc0 nc1 nc2
+    lassign [dict get $p cols] pc0 pc1 pc2
+    if {abs($nc2 - $pc2) > 1e-6} { error "split_predriver: c2 columns $nc2 / $pc2 do not line up" }
+    to_rail $n [list $nc1]
+    to_rail $p [list $pc1]
+    gate_col $gx $n $p
+    # NG: NMOS c0 up to the jog, PMOS c0 down to it (the jog stays below the
+    # A pin track so the router's via on the pin keeps met1 spacing)
+    set yj [expr {[t bar_y]}]
+    m1_col $nc0 [dict get [dict get $n d1] y0] $yj
+    m1_col $pc0 $yj [dict get [dict get $p d1] y1]
+    m1 [expr {min($nc0,$pc0)-0.115}] [expr {$yj-0.115}] [expr {max($nc0,$pc0)+0.115}] [expr {$yj+0.115}]
+    # PG: NMOS c2 to PMOS c2 across the gap in met1
+    m1_col $nc2 [dict get [dict get $n d2] y0] [dict get [dict get $p d2] y1]
+    return [dict create n $n p $p ng $nc0 ng_p $pc0 pg $nc2 \
+        x1 [expr {max([dict get $n x1],[dict get $p x1])}]]
+}
+
+# li1 input pin on the pre-driver's PMOS gate bar at column x (the bar already
+# covers the pin track; the router lands its mcon there)
+proc uxp::bar_pin {name x pre} {
+    lassign [dict get [dict get $pre p] gbar] a0 b0 a1 b1
+    if {$x - 0.085 < $a0 - 1e-6 || $x + 0.085 > $a1 + 1e-6} { error "bar_pin: x=$x is off the gate bar $a0..$a1" }
+    li [expr {$x-0.085}] [expr {[t pin_y]-0.085}] [expr {$x+0.085}] $b1
+    input_pin $name $x
+}
+
+# x of the gap column between a pre-driver ending at diffusion edge e and the
+# output stage: li1 of the last contact column (0.06 um inside e) + spacing.
+proc uxp::gap_col {e} {
+    variable D; variable G
+    return [expr {$e - $G(col0) + 0.085 + $D(li_space) + 0.085 + 0.01}]
+}
+# first diffusion x of an output stage right of gap column xg
+proc uxp::after_gap {xg} {
+    variable D; variable G
+    return [expr {$xg + 0.085 + $D(li_space) + 0.085 - $G(col0) + 0.01}]
+}
+
+# Output stage: nf fingers of NMOS wn and PMOS wp at x, sources to the rails,
+# drains joined by a met1 bar from x_bar_y0 to x_bar_y1 (sized for the output
+# current, see docs).  Returns {n p drains}.
+proc uxp::output_stage {x nf wn wp {ptype pfet_01v8}} {
+    variable D
+    set n [nfet $x w $wn nf $nf]
+    set p [pfet $x w $wp nf $nf type $ptype]
+    to_rail $n
+    to_rail $p
+    set dr [lsort -real [concat [drains $n] [drains $p]]]
+    foreach c [drains $n] { m1_col $c [dict get $n y0] $D(x_bar_y1) }
+    foreach c [drains $p] { m1_col $c $D(x_bar_y0) [dict get $p y1] }
+    m1 [expr {[lindex $dr 0]-0.115}] $D(x_bar_y0) [expr {[lindex $dr end]+0.115}] $D(x_bar_y1)
+    return [dict create n $n p $p drains [drains $n]]
+}
+
+# NG from the pre-driver's c0 to the output NMOS gate bar: li1 down c0 past
+# the NMOS diffusion to a run under the VGND rail, along to the gap column xg,
+# up the gap column to the output NMOS gate bar (extended left to xg).
+proc uxp::route_ng {pre out xg} {
+    variable D
+    set c0 [dict get $pre ng]
+    set n [dict get [dict get $pre n] d1]
+    set y0 $D(li_under_rail_y0); set y1 $D(li_under_rail_y1)
+    li_beyond $n $c0 $y0
+    li [expr {$c0-0.085}] $y0 [expr {$xg+0.085}] $y1
+    lassign [dict get [dict get $out n] gbar] a0 b0 a1 b1
+    li_col $xg $y0 $b1
+    li [expr {$xg-0.085}] $b0 $a1 $b1
+}
+
+# PG from the pre-driver's c2 to the output PMOS gate bar: met1 at pg_y from
+# c2 to an mcon in the gap column xg on the PMOS gate bar extended left.
+proc uxp::route_pg {pre out xg} {
+    variable D
+    set c2 [dict get $pre pg]
+    lassign [dict get [dict get $out p] gbar] a0 b0 a1 b1
+    set y $D(pg_y)
+    li [expr {$xg-0.085}] $b0 $a1 $b1
+    mcon $xg $y
+    m1 [expr {$c2-0.115}] [expr {$y-0.115}] $xg [expr {$y+0.115}]
+}
+
+# The output pin X: on the drain bar, a 0.23 um square centred on drain column c
+proc uxp::drive_pin {name c} {
+    variable D
+    set y [expr {($D(x_bar_y0) + $D(x_bar_y1)) / 2.0}]
+    pin $name metal1 [list [expr {$c-0.115}] $D(x_bar_y0) [expr {$c+0.115}] $D(x_bar_y1)] output signal
+}
+
+# ---- tri-state driver ------------------------------------------------------------
+# Z = A when OE = 1, Z high-impedance when OE = 0 (OE active high).
+#   OEB = !OE                       inverter, gate column g0 (pin OE)
+#   NG  = !(A | OEB)   NOR          gate columns g1 (OEB), g2 (A, pin A); NMOS in
+#                                   parallel pull NG down hard, the PMOS series
+#                                   stack lifts it gently: NMOS off first
+#   output stage                    between the NOR and the NAND
+#   PG  = !(A & OE)    NAND         gate columns g3 (A), g4 (OE); PMOS in parallel
+#                                   pull PG up hard, the NMOS series stack lowers
+#                                   it gently: PMOS off first
+# Routes: A joins g2 and g3 in li1 under the VGND rail; OE joins g0 and g4 in
+# li1 under the VPWR rail; NG reaches the output NMOS gate bar from the left
+# (met1 at bar_y, mcon in the left gap column), PG the output PMOS gate bar from
+# the right (met1 at pg_y, mcon in the right gap column).
+# s: dict of sizes {inv {wn wp} nor {wn wp} nand {wn wp} out {nf wn wp ptype}}
+proc uxp::tristate_driver {s} {
+    variable D; variable G
+    set lo0 $D(li_under_rail_y0); set lo1 $D(li_under_rail_y1)
+    set h [t height]
+    set hi0 [expr {$h - $lo1}]; set hi1 [expr {$h - $lo0}]
+    set off [expr {[t diff_x0] - [col 0]}]
+    set one {nf 1}
+    # gate columns 3 li pitches apart (room for a li1 column between diffusions)
+    set g0 [col 0]; set g1 [col 3]; set g2 [col 6]
+    lassign [dict get $s inv] wn wp
+    set ni [fix_cols [nfet [expr {$g0+$off}] w $wn nf 1]]
+    set pi [fix_cols [pfet [expr {$g0+$off}] w $wp nf 1]]
+    # NOR: {wn wp ?lp?}: lp, the series PMOS length (a longer one lifts NG later)
+    lassign [dict get $s nor] wn wp lp
+    if {$lp eq ""} { set lp 0.15 }
+    set n1 [fix_cols [nfet [expr {$g1+$off}] w $wn nf 1]]
+    set p1 [fix_cols [pfet [expr {$g1+$off}] w $wp l $lp nf 1]]
+    set n2 [fix_cols [nfet [expr {$g2+$off}] w $wn nf 1]]
+    set p2 [fix_cols [pfet [expr {$g2+$off}] w $wp l $lp nf 1]]
+    foreach d [list $ni $pi $n1 $p1 $n2 $p2] { lappend cs [dict get $d cols] }
+    # inverter: sources left, drains (OEB) right
+    lassign [dict get $ni cols] is id
+    to_rail $ni [list $is]; to_rail $pi [list $is]
+    gate_col $g0 $ni $pi
+    m1_col $id [dict get $ni y0] [dict get $pi y1]
+    # OEB -> g1 (met1 bar and mcon on the gate column)
+    bar $id $g1
+    mcon $g1 [t bar_y]
+    gate_col $g1 $n1 $p1
+    gate_col $g2 $n2 $p2
+    # NOR: NMOS n1 [VGND | NG], n2 [NG | VGND]; PMOS p1 [VPWR | m], p2 [m | NG]
+    lassign [dict get $n1 cols] a0 a1
+    lassign [dict get $n2 cols] b0 b1
+    to_rail $n1 [list $a0]; to_rail $n2 [list $b1]; to_rail $p1 [list $a0]
+    set ym [expr {([dict get $n1 y0] + [dict get $n1 y1]) / 2.0}]
+    m1_col $a1 [dict get $n1 y0] [dict get $n1 y1]
+    m1_col $b0 [dict get $n2 y0] [t bar_y]
+    m1 [expr {$a1-0.115}] [expr {$ym-0.115}] [expr {$b0+0.115}] [expr {$ym+0.115}]
+    set yp [expr {([dict get $p1 y0] + [dict get $p1 y1]) / 2.0}]
+    m1 [expr {$a1-0.115}] [expr {$yp-0.115}] [expr {$b0+0.115}] [expr {$yp+0.115}]
+    # NG: PMOS p2 drain (b1) down to bar_y, along to the NMOS drain b0 and on to
+    # the left gap column
+    m1_col $b1 [t bar_y] [dict get $p2 y1]
+    # output stage
+    set e_nor [dict get $n2 x1]
+    lassign [dict get $n2 gbar] q0 q1 q2 q3
+    set xgl [expr {max($q2 + $D(li_space) + 0.085, $b1 + 0.115 + 0.14 + 0.145)}]
+    set xo [expr {max($e_nor + $D(diff_space), $xgl + 0.145 + 0.14 + 0.115 - $G(col0))}]
+    lassign [dict get $s out] nf wn wp ptype
+    set ost [output_stage $xo $nf $wn $wp $ptype]
+    set on [dict get $ost n]; set op [dict get $ost p]
+    lassign [dict get $on gbar] a0_ b0_ a1_ b1_
+    li [expr {$xgl-0.085}] $b0_ $a1_ $b1_
+    mcon $xgl [t bar_y]
+    bar $b0 $xgl
+    # A: li1 down g2 to the run under VGND
+    li_col $g2 $lo0 [lindex [dict get $n2 gbar] 1]
+    # right gap column: PG onto the output PMOS gate bar
+    set e_o [dict get $on x1]
+    set c_last [lindex [dict get $on cols] end]
+    set xgr [expr {max($e_o + 0.06 + $D(li_space) + 0.085, $c_last + 0.115 + 0.14 + 0.145)}]
+    lassign [dict get $op gbar] a0_ b0_ a1_ b1_
+    li $a0_ $b0_ [expr {$xgr+0.085}] $b1_
+    mcon $xgr $D(pg_y)
+    # NAND: g3 (A), g4 (OE)
+    set g3 [expr {$xgr + 0.085 + $D(li_space) + 0.085}]
+    set g3 [expr {max($g3, $e_o + 0.06 + $D(li_space) + 0.085)}]
+    set g4 [expr {$g3 + 3 * [t li_pitch]}]
+    lassign [dict get $s nand] wn wp
+    set n3 [fix_cols [nfet [expr {$g3+$off}] w $wn nf 1]]
+    set p3 [fix_cols [pfet [expr {$g3+$off}] w $wp nf 1]]
+    set n4 [fix_cols [nfet [expr {$g4+$off}] w $wn nf 1]]
+    set p4 [fix_cols [pfet [expr {$g4+$off}] w $wp nf 1]]
+    gate_col $g3 $n3 $p3
+    gate_col $g4 $n4 $p4
+    # NMOS n3 [PG | m], n4 [m | VGND]; PMOS p3 [PG | VPWR], p4 [PG | VPWR]
+    lassign [dict get $n3 cols] c0 c1
+    lassign [dict get $n4 cols] d0 d1
+    to_rail $n4 [list $d1]; to_rail $p3 [list $c1]; to_rail $p4 [list $d1]
+    set ym [expr {([dict get $n3 y0] + [dict get $n3 y1]) / 2.0}]
+    m1_col $c1 [dict get $n3 y0] [dict get $n3 y1]
+    m1_col $d0 [dict get $n4 y0] [dict get $n4 y1]
+    m1 [expr {$c1-0.115}] [expr {$ym-0.115}] [expr {$d0+0.115}] [expr {$ym+0.115}]
+    # PG: n3/p3 drain column c0 across the gap, p4's drain d0 down to pg_y, and
+    # met1 at pg_y from d0 to the right gap column
+    m1_col $c0 [dict get $n3 y0] [dict get $p3 y1]
+    m1_col $d0 $D(pg_y) [dict get $p4 y1]
+    m1 [expr {$xgr-0.145}] [expr {$D(pg_y)-0.115}] [expr {$d0+0.115}] [expr {$D(pg_y)+0.115}]
+    # A: li1 down g3 to the run under VGND, the run from g2 to g3
+    li_col $g3 $lo0 [lindex [dict get $n3 gbar] 1]
+    li [expr {$g2-0.085}] $lo0 [expr {$g3+0.085}] $lo1
+    # OE: li1 up g0 and g4 to the run under VPWR, the run from g0 to g4
+    li_col $g0 [lindex [dict get $pi gbar] 1] $hi1
+    li_col $g4 [lindex [dict get $p4 gbar] 1] $hi1
+    li [expr {$g0-0.085}] $hi0 [expr {$g4+0.085}] $hi1
+    return [dict create ost $ost g0 $g0 g2 $g2 x1 [dict get $n4 x1]]
+}
+
+# ---- slew-limited driver --------------------------------------------------------
+# A precision poly resistor in series with the output stage sets the pad edge:
+# 20-80 % = ln 4 x (R + the stage's on-resistance) x C, and R (res_high_po, no
+# MOS corner dependence) dominates, so the edge holds across corners.  The
+# resistor lies in the upper (psdm) band right of the output stage, kept
+# res_side from the stage's diffusion and from the cell edge (rpm.3 + rpm.6 +
+# nsd.5a, as the ESD cell measures it).
+namespace eval uxp { variable D; set D(res_side) 0.60; set D(res_yc) 3.90 }
+# x: left edge of the resistor's poly; p: res_po parameters.  Joins the output
+# stage's drain bar to the left head; returns the res_po dict.
+proc uxp::series_res {ost x p} {
+    variable D
+    set r [res_po $x [expr {$D(res_yc) - 0.5 * [dict get $p w]}] {*}$p]
+    lassign [lrange [dict get $r ends] 0 3] hx0 hy0 hx1 hy1
+    set dr [dict get $ost drains]
+    set on [dict get $ost n]
+    # met1 column right of the stage's last source strap: from the drain bar up to the head
+    set xc [expr {[lindex [dict get $on cols] end] + 0.115 + 0.14 + 0.115}]
+    m1 [expr {[lindex $dr end]-0.115}] $D(x_bar_y0) [expr {$xc+0.115}] $D(x_bar_y1)
+    set ym [expr {0.5 * ($hy0 + $hy1)}]
+    m1_col $xc $D(x_bar_y0) [expr {$ym + 0.115}]
+    m1 [expr {$xc-0.115}] [expr {$ym-0.115}] [expr {$hx0+0.3}] [expr {$ym+0.115}]
+    return $r
+}

@@ -105,6 +105,9 @@ A Tcl script whose result is a dict.  Example (a tri-state driver):
 | `loads` | load index, pF (default from max_capacitance) |
 | `arcs` | explicit arc list, replaces the derived one (format of `char::arcs`) |
 | `dont_use` | 1: synthesis must not pick the cell |
+| `rpull` | ohm: the pull of the cell's `tri` points (default 100 kohm; a pad driver's own pin capacitance would hold that pull for ns after it lets go) |
+| `settle_ns_per_pf` | bench settle time per pF at tt (default 8 / max_capacitance: a cell that makes a 1.5 ns edge at its max_capacitance; pad drivers state their own) |
+| `models` | `full`: load the kit's legacy includes too (the fixed-width resistor models, e.g. res_high_po_1p41) |
 | `supplies` | dict port -> pg_type (default `VPWR primary_power VGND primary_ground VPB nwell VNB pwell`); power-type ports sit at VDD, the others at 0 |
 
 Arcs are derived from the functions (`char::arcs CELL`): for each input of a function, the
@@ -135,13 +138,23 @@ Definitions (what the bench measures):
 - Inputs are linear ramps 0 <-> VDD whose 20-80 % time is `slew`; the 0-100 % ramp lasts slew/0.6.
 - An `arc` point runs one transient with a rising then a falling input edge; each edge's
   window lasts until the output has settled (checked: within 2 % of a rail at the end of
-  each window; otherwise the point is re-run with 3x the settle time, up to 3 times).
+  each window; otherwise the point is re-run with 3x the settle time, up to 3 times; a
+  delay or transition that did not complete in an unsettled window counts as unsettled).
+  Transients use gear integration (trapezoidal stopped with "timestep too small" at the
+  enable edge of a pad-size tri-state driver).
 - Delay: input 50 % to output 50 %.  Transition: 20-80 % (Liberty) and 10-90 %.
 - Energy per window: integral of VDD x current of the power-type supplies (VPWR, VPB),
-  minus the static current at the end of the window times the window (leakage).  Internal
-  energy: the window where the output rises minus C_load x VDD^2 (what the supply gives the
-  load); the falling-output window as measured.  Per full cycle, internal_rise + internal_fall
-  = total - C V^2, the same sum as the kit's split (which subtracts C V^2 / 2 from each).
+  minus the static current of the state the window ends in times the window (leakage).
+  That static current comes from an operating point at that input state, solved in the
+  same deck before the transient: the current at the window's end is not static at pad
+  loads (a 5 pF load within 2 % of the rail still draws 50 uA, and the drain junctions
+  still move; taken for leakage, that tail turned drv_16's internal energy negative).
+  Internal energy: the window's supply energy minus what VPWR gave the load in it,
+  C_load x VDD x the output's rise within the window (from its lowest point to the end
+  for a rising edge; from the start to its highest point for a falling edge, where the
+  previous rise may still be finishing).  Once settled this is C_load x VDD^2 on the
+  rising edge and 0 on the falling one, so per full cycle internal_rise + internal_fall =
+  total - C V^2, the same sum as the kit's split (which subtracts C V^2 / 2 from each).
 - Input capacitance: charge the input source delivers over the edge window (static input
   current subtracted) / VDD, for the rising and the falling edge.
 - Tri-state (`tri`): first edge enables the output (from Z, the load held at the opposite
