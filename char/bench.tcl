@@ -100,7 +100,9 @@ proc char::settle_time {p} {
     set out [expr {[dict exists $p out] ? [dict get $p out] : ""}]
     set cmax [expr {$out eq "" ? 1.0 : [pin_attr $d $out max_capacitance 1.0]}]
     set k [expr {8.0 / $cmax * [dict get $::char::corner_slow [dict get $p corner]]}]
-    set t [expr {(max(0.5, 3.0 * $trf) + $k * $load) * [dict get $p settle]}]
+    # the floor: 0.5 ns, or the description's settle_floor (ns) for a slow cell (an RC stage)
+    set floor [expr {[dict exists $d settle_floor] ? [dict get $d settle_floor] : 0.5}]
+    set t [expr {(max($floor, 3.0 * $trf) + $k * $load) * [dict get $p settle]}]
     return [expr {$t * 1e-9}]
 }
 
@@ -119,7 +121,9 @@ proc char::deck_header {cell corner kind {net ""}} {
     } else {
         lappend L ".include \"[lindex $m 1]\""
     }
-    lappend L ".include \"$net\""
+    lassign [sim_netlist $net] snet extra
+    if {$extra ne ""} { lappend L ".include \"$extra\"" }
+    lappend L ".include \"$snet\""
     lappend L ".temp [corner $corner temp]"
     if {$kind eq "op"} {
         lappend L ".option gmin=1e-15"
@@ -133,7 +137,7 @@ proc char::deck_header {cell corner kind {net ""}} {
             lappend L "v_$port [node $port] 0 dc $v"
         } elseif {[dict exists $d pins $port]} {
             set dir [dict get $d pins $port dir]
-            if {$dir eq "input"} {
+            if {$port in [stim_pins $d]} {
                 lappend L "v_$port [node $port] 0 pulse(0 0 1 1p 1p 1 2)"
             } else {
                 lappend L "vs_$port [node $port] [node $port]_l dc 0"
@@ -177,7 +181,7 @@ proc char::point_tran {p idx} {
     if {$type eq "tri"} { dict set side dummy 0; dict unset side dummy }
     set first_rise 1
     if {$type eq "tri"} { set first_rise [dict get $p en] }
-    foreach q [pins_dir $d input] {
+    foreach q [stim_pins $d] {
         if {$q eq $pin} {
             set v1 [expr {$first_rise ? 0 : $vdd}]; set v2 [expr {$first_rise ? $vdd : 0}]
             lappend C "alter @v_$q\[pulse\] = \[ $v1 $v2 [num $td] [num $trf] [num $trf] [num $tset] 1 \]"
@@ -188,7 +192,7 @@ proc char::point_tran {p idx} {
         }
     }
     set out [expr {[dict exists $p out] ? [dict get $p out] : ""}]
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach o [load_pins $d] {
         set c [expr {$o eq $out ? $load : 1e-18}]
         if {$type eq "cap"} { set c [expr {[dict get $p load] * 1e-12}] }
         if {$c <= 0} { set c 1e-18 }
@@ -214,18 +218,22 @@ proc char::point_tran {p idx} {
     dict for {s ty} [dict get $d supplies] {
         if {$ty in {primary_power nwell backup_power internal_power}} { lappend pw $s }
     }
+    # the static currents are sampled one maximum time step before the window's end: the
+    # next edge starts at the end, and a sample written with 6 digits can land just after
+    # it and read the edge's displacement current
     foreach w {1 2} ws [list $t1s $t1e] we [list $t1e $tstop] {
         set k 0
+        set wl [expr {$we - $tmax}]
         foreach s $pw {
             lappend C "meas tran e${w}_$k integ i(v_$s) from=[num $ws] to=[num $we]"
-            lappend C "meas tran l${w}_$k find i(v_$s) at=[num $we]"
+            lappend C "meas tran l${w}_$k find i(v_$s) at=[num $wl]"
             lappend m e${w}_$k l${w}_$k
             incr k
         }
         lappend C "meas tran q$w integ i(v_$pin) from=[num $ws] to=[num $we]"
-        lappend C "meas tran ql$w find i(v_$pin) at=[num $we]"
+        lappend C "meas tran ql$w find i(v_$pin) at=[num $wl]"
         lappend m q$w ql$w
-        foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+        foreach o [load_pins $d] {
             lappend C "meas tran ve${w}_$o find v([node $o]) at=[num $we]"
             lappend m ve${w}_$o
         }
@@ -256,7 +264,7 @@ proc char::point_tran {p idx} {
         lappend C "meas tran s1 trig v($no) val=$a2 td=[num $t1s] $oe=1 targ v($no) val=$b2 td=[num $t1s] $oe=1"
         lappend C "meas tran t1 trig v($no) val=$a1 td=[num $t1s] $oe=1 targ v($no) val=$b1 td=[num $t1s] $oe=1"
         # disable: the driver's output current falls to half its value before the edge
-        lappend C "meas tran is0 find i(vs_$out) at=[num $t1e]"
+        lappend C "meas tran is0 find i(vs_$out) at=[num [expr {$t1e - $tmax}]]"
         lappend C "let ih = is0 / 2"
         lappend C "meas tran d2 trig v($ni) val=$h td=[num $t1e] $e2=1 targ i(vs_$out) val=\$&ih td=[num $t1e] cross=1"
         lappend m d1 s1 t1 is0 d2
@@ -275,12 +283,12 @@ proc char::point_op {p idx} {
     set vdd [corner [dict get $p corner] vdd]
     set st [dict get $p state]
     set C [list "* point $idx: [dict get $p id]"]
-    foreach q [pins_dir $d input] {
+    foreach q [stim_pins $d] {
         if {![dict exists $st $q]} { error "[dict get $p id]: state has no value for $q" }
         set v [expr {[dict get $st $q] ? $vdd : 0}]
         lappend C "alter @v_$q\[pulse\] = \[ $v $v 1 1p 1p 1 2 \]"
     }
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach o [load_pins $d] {
         if {[pin_attr $d $o three_state] ne ""} {
             if {[dict exists $p pull]} {
                 # a weak pull (1 Mohm) to show whether the output is driven or Z
@@ -293,8 +301,8 @@ proc char::point_op {p idx} {
     lappend C "op"
     set m {}
     dict for {s ty} [dict get $d supplies] { lappend C "let i_$s = i(v_$s)"; lappend m i_$s }
-    foreach q [pins_dir $d input] { lappend C "let i_$q = i(v_$q)"; lappend m i_$q }
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] { lappend C "let v_$o = v([node $o])"; lappend m v_$o }
+    foreach q [stim_pins $d] { lappend C "let i_$q = i(v_$q)"; lappend m i_$q }
+    foreach o [load_pins $d] { lappend C "let v_$o = v([node $o])"; lappend m v_$o }
     set echo "echo \"R $idx"
     foreach v $m { append echo " $v \$&$v" }
     append echo "\""
@@ -318,12 +326,12 @@ proc char::derive {p raw meta} {
             set v [expr {$ty in {primary_power nwell backup_power internal_power} ? $vdd : 0}]
             set pw [expr {$pw - $v * [dict get $raw i_$s]}]
         }
-        foreach q [pins_dir $d input] {
+        foreach q [stim_pins $d] {
             set v [expr {[dict get $p state $q] ? $vdd : 0}]
             set pw [expr {$pw - $v * [dict get $raw i_$q]}]
         }
         dict set r leakage [expr {$pw * 1e9}]
-        foreach o [concat [pins_dir $d output] [pins_dir $d inout]] { dict set r v_$o [dict get $raw v_$o] }
+        foreach o [load_pins $d] { dict set r v_$o [dict get $raw v_$o] }
         return $r
     }
     lassign [dict get $meta window] t1s t1e tstop
@@ -331,7 +339,7 @@ proc char::derive {p raw meta} {
     set first_rise [expr {$type eq "tri" ? [dict get $p en] : 1}]
     # settled: every output within 2 % (5 % through a pull resistor) of a rail at the end of each window
     set settled 1
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach o [load_pins $d] {
         set tol [expr {([pin_attr $d $o three_state] ne "" ? 0.05 : 0.02) * $vdd}]
         foreach w {1 2} {
             set v [dict get $raw ve${w}_$o]
@@ -376,8 +384,11 @@ proc char::derive {p raw meta} {
         dict set r tran1090_fall [expr {[dict get $raw t$w_of] * 1e9}]
         dict set r etotal_rise $E($w_or)
         dict set r etotal_fall $E($w_of)
-        # internal energy (pJ): the rising output edge draws C*V^2 for the load from the supply
-        dict set r energy_rise [expr {$E($w_or) - $cv2}]
+        # internal energy (pJ): the rising output edge draws C*V^2 for the load from the supply;
+        # a passive cell (description 'passive 1': the load charges from the input pin through
+        # the cell, not from a supply) keeps the supply energy as it is
+        set passive [expr {[dict exists $d passive] && [dict get $d passive]}]
+        dict set r energy_rise [expr {$E($w_or) - ($passive ? 0.0 : $cv2)}]
         dict set r energy_fall $E($w_of)
     } elseif {$type eq "tri"} {
         dict set r enable_delay [expr {[dict get $raw d1] * 1e9}]

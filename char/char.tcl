@@ -75,6 +75,31 @@ proc char::netlist {cell} {
     return [file join $B char ext [full $cell].spice]
 }
 
+# The netlist a deck includes, and any extra model file it needs.  Magic writes diode
+# area/perim in its internal units and the kit's pd2nw/pw2nd cards stall transients
+# (rs ~ 1e-10 ohm): a netlist holding kit diodes is simulated with the ESD benches'
+# preparation and diode models (checks/esd/models.sh, checked against the kit's cards by
+# the esd-models tests).  Others are used as they are.  Files are written atomically
+# (several checks run the bench at once).
+proc char::sim_netlist {net} {
+    variable B; variable root
+    set fh [open $net]; set t [read $fh]; close $fh
+    if {![regexp {sky130_fd_pr__diode_} $t]} { return [list $net {}] }
+    set sh [file join $root checks esd models.sh]
+    set dir [file join $B char prep]
+    file mkdir $dir
+    set h [string range [lindex [exec sha1sum $net $sh] 0] 0 11]
+    set out [file join $dir [file rootname [file tail $net]].$h.spice]
+    set mod [file join $dir esd_diodes.[string range [lindex [exec sha1sum $sh] 0] 0 11].spice]
+    foreach {f args} [list $out [list prep $net] $mod [list models]] {
+        if {[file exists $f]} continue
+        set tmp $f.[pid]
+        exec bash $sh {*}$args $tmp
+        file rename -force $tmp $f
+    }
+    return [list $out $mod]
+}
+
 # ---- cell descriptions -----------------------------------------------------
 # Ours: cells/<short>/char.tcl.  Kit cells used for comparison: char/hd/<short>.tcl.
 # The file is a Tcl script whose result is a dict (see char/README.md).
@@ -110,6 +135,24 @@ proc char::desc {cell} {
 proc char::pins_dir {d dir} {
     set r {}
     dict for {p a} [dict get $d pins] { if {[dict get $a dir] eq $dir} { lappend r $p } }
+    return $r
+}
+# pins the bench drives with a source (inputs, and inout pins with 'drive 1': an ESD pad
+# pin with no logic behind it) and pins it loads and observes (outputs, other inouts)
+proc char::stim_pins {d} {
+    set r {}
+    dict for {p a} [dict get $d pins] {
+        set dir [dict get $a dir]
+        if {$dir eq "input" || ($dir eq "inout" && [dict exists $a drive] && [dict get $a drive])} { lappend r $p }
+    }
+    return $r
+}
+proc char::load_pins {d} {
+    set s [stim_pins $d]
+    set r {}
+    dict for {p a} [dict get $d pins] {
+        if {[dict get $a dir] ne "input" && $p ni $s} { lappend r $p }
+    }
     return $r
 }
 proc char::pin_attr {d pin key {default ""}} {
@@ -165,7 +208,7 @@ proc char::arcs {cell} {
     if {[dict exists $d arcs]} { return [dict get $d arcs] }
     set inputs [pins_dir $d input]
     set arcs {}
-    foreach out [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach out [load_pins $d] {
         set fn [pin_attr $d $out function]
         if {$fn eq ""} continue
         set ts [pin_attr $d $out three_state]
@@ -221,7 +264,7 @@ proc char::slews {cell} {
 proc char::loads {cell {out ""}} {
     set d [desc $cell]
     if {[dict exists $d loads]} { return [dict get $d loads] }
-    if {$out eq ""} { set out [lindex [concat [pins_dir $d output] [pins_dir $d inout]] 0] }
+    if {$out eq ""} { set out [lindex [load_pins $d] 0] }
     set cmax [pin_attr $d $out max_capacitance]
     if {$cmax eq ""} { error "[full $cell]: output $out has no max_capacitance" }
     set c0 0.0005

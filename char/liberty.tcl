@@ -66,7 +66,7 @@ proc char::lib::cell {cell corner} {
     }
     lappend L "        area : [char::area $cell];"
     # leakage per state and the mean
-    set inputs [char::pins_dir $d input]
+    set inputs [char::stim_pins $d]
     if {$kind in {tap fill}} {
         lappend L "        cell_leakage_power : 0.0;"
     } else {
@@ -107,12 +107,15 @@ proc char::lib::cell {cell corner} {
         set dir [dict get $a dir]
         lappend L "        pin ([q $pin]) \{"
         lappend L "            direction : [q $dir];"
-        if {$dir eq "input"} {
+        if {$pin in $inputs} {
+            # an input, or an inout pin the bench drives (an ESD pad pin): measured capacitance
             set c [dict get $ix [list cap $pin]]
             set cr [dict get $c cin_rise]; set cf [dict get $c cin_fall]
             lappend L "            capacitance : [char::fmt [expr {($cr + $cf) / 2.0}] 5];"
             lappend L "            rise_capacitance : [char::fmt $cr 5];"
             lappend L "            fall_capacitance : [char::fmt $cf 5];"
+        }
+        if {$dir eq "input"} {
             lappend L "            max_transition : [char::fmt [char::pin_attr $d $pin max_transition $::char::default_max_transition]];"
         } else {
             set fn [char::pin_attr $d $pin function]

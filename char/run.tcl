@@ -12,7 +12,7 @@ proc char::plan {cell corner} {
     set cell [full $cell]
     set d [desc $cell]
     set pts {}
-    set inputs [pins_dir $d input]
+    set inputs [stim_pins $d]
     set slews [slews $cell]
     foreach a [arcs $cell] {
         set out [dict get $a out]
@@ -35,7 +35,7 @@ proc char::plan {cell corner} {
         set side {}
         foreach a [arcs $cell] { if {[dict get $a pin] eq $q} { set side [dict get $a side]; break } }
         foreach r $inputs { if {$r ne $q && ![dict exists $side $r]} { dict set side $r 0 } }
-        set outs [concat [pins_dir $d output] [pins_dir $d inout]]
+        set outs [load_pins $d]
         set l [expr {[llength $outs] && [pin_attr $d [lindex $outs 0] max_capacitance] ne "" ? [lindex [loads $cell] 0] : 0.0}]
         lappend pts [dict create cell $cell corner $corner type cap pin $q side $side slew [lindex $slews 2] load $l]
     }
@@ -58,7 +58,7 @@ proc char::res_file {cell corner} {
 proc char::key {cell} {
     variable root
     set files [list [netlist $cell] [desc_file $cell] [file join $root char bench.tcl] \
-        [file join $root char char.tcl] [file join $root char run.tcl]]
+        [file join $root char char.tcl] [file join $root char run.tcl] [file join $root checks esd models.sh]]
     foreach f $files { if {![file exists $f]} { error "missing $f" } }
     return [lindex [exec sha1sum {*}$files | sha1sum] 0]
 }
