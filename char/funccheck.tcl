@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] bench.tcl]
 
 proc verilog_table {cell vdir work} {
     set d [char::desc $cell]
-    set ins [char::pins_dir $d input]
-    set outs [concat [char::pins_dir $d output] [char::pins_dir $d inout]]
+    set ins [char::stim_pins $d]
+    set outs [char::load_pins $d]
     set tb [file join $work tb_$cell.v]
     set L {}
     lappend L "`timescale 1ns / 1ps" "module tb;"
@@ -61,15 +61,37 @@ file mkdir $work
 
 set pts {}
 set vt [dict create]
+set nologic_fail 0
+# the test list as tests/run builds it (family|name|expect|command per line)
+if {[catch {exec bash -c {cd "$1" && for f in tests/lists/*.sh; do source "$f"; done} _ $char::root 2>/dev/null} lists]} {
+    puts "FUNC_FAIL cannot list the tests (tests/lists): $lists"; exit 1
+}
 foreach c $cells {
     set c [char::full $c]
     set d [char::desc $c]
-    set outs [concat [char::pins_dir $d output] [char::pins_dir $d inout]]
-    if {![llength $outs]} { puts "$c: no outputs (physical cell), nothing to compare"; continue }
+    set outs [char::load_pins $d]
+    if {![llength $outs]} {
+        if {![llength [dict get $d pins]]} { puts "$c: no signal pins (physical cell), nothing to compare"; continue }
+        # signal pins but no logic (an ESD clamp): its description names the DC/transient
+        # tests that check it instead; each must be a passing test of make test
+        if {![dict exists $d tests] || ![llength [dict get $d tests]]} {
+            incr nologic_fail
+            puts "FUNC_FAIL $c: no outputs to compare and no 'tests' in [char::desc_file $c]"
+            continue
+        }
+        foreach t [dict get $d tests] {
+            if {[lsearch -exact [lmap l [split $lists \n] {lassign [split $l |] f n e; if {$e ne "pass"} continue; set n}] $t] < 0} {
+                incr nologic_fail
+                puts "FUNC_FAIL $c: test $t (named in [char::desc_file $c]) is not a passing test in tests/lists"
+            }
+        }
+        puts "$c: no logic; checked by its DC/transient tests: [join [dict get $d tests] {, }]"
+        continue
+    }
     dict set vt $c [verilog_table $c $vdir $work]
     set tri [expr {[llength [lmap o $outs {if {[char::pin_attr $d $o three_state] eq ""} continue; set o}]] > 0}]
     set i 0
-    foreach v [char::vectors [char::pins_dir $d input]] {
+    foreach v [char::vectors [char::stim_pins $d]] {
         foreach corner $corners {
             foreach pull [expr {$tri ? {0 1} : {-}}] {
                 set p [dict create cell $c corner $corner type leak state $v id "$c|$corner|$i|$pull"]
@@ -84,8 +106,8 @@ set res [char::run $pts -tag func -quiet 1]
 set fails 0; set checks 0
 dict for {c tab} $vt {
     set d [char::desc $c]
-    set outs [concat [char::pins_dir $d output] [char::pins_dir $d inout]]
-    set vecs [char::vectors [char::pins_dir $d input]]
+    set outs [char::load_pins $d]
+    set vecs [char::vectors [char::stim_pins $d]]
     foreach corner $corners {
         set vdd [char::corner $corner vdd]
         for {set i 0} {$i < [llength $vecs]} {incr i} {
@@ -113,4 +135,4 @@ dict for {c tab} $vt {
     }
 }
 puts "funccheck: $checks output values compared over [dict size $vt] cells at $corners, $fails differ"
-exit [expr {$fails ? 1 : 0}]
+exit [expr {$fails || $nologic_fail ? 1 : 0}]

@@ -1,0 +1,12 @@
+# Characterization description of uxpadrow__ggnmos (read by char/char.tcl; see char/README.md)
+# Gate-grounded NMOS clamp on PAD: no logic, no timing.  The bench drives PAD (drive 1)
+# to measure its capacitance and the leakage with PAD low and high.  The clamp's ESD
+# action (snapback) is not in the models: checks/esd (docs/reports/esd.md).  No logic to
+# compare with Verilog: 'tests' names the DC and transient tests that check it instead
+# (char/funccheck.tcl requires each to be a passing test of make test).
+dict create kind esd dont_use 1 pins {
+    PAD {dir inout drive 1}
+} tests {
+    esd-leak-ggnmos-tt25 esd-leak-ggnmos-ss125 esd-leak-ggnmos-ff-40
+    esd-clamp-tt25 esd-clamp-ss125 esd-clamp-ff-40-min
+}
