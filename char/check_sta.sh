@@ -11,9 +11,9 @@ cells=$(grep -o '^    cell ("[^"]*")' "$lib" | sed 's/.*("\(.*\)")/\1/')
 [ -n "$cells" ] || { echo "STA_FAIL no cells in $lib"; exit 1; }
 # the small netlist: every logic cell of the library that the netlist uses
 cat > "$W/top.v" <<'V'
-module top (a, b, y, z, hi, lo);
-  input a, b; output y, z, hi, lo;
-  wire n1, n2, n3, n4, n5;
+module top (a, b, pad, y, z, hi, lo, rx);
+  input a, b, pad; output y, z, hi, lo, rx;
+  wire n1, n2, n3, n4, n5, core;
   uxpadrow__inv_2 u1 (.A(a), .Y(n1));
   uxpadrow__buf_2 u2 (.A(n1), .X(n2));
   uxpadrow__nand2_1 u3 (.A(n2), .B(b), .Y(n3));
@@ -23,6 +23,10 @@ module top (a, b, y, z, hi, lo);
   uxpadrow__buf_4 u7 (.A(n3), .X(z));
   uxpadrow__tiehi u8 (.HI(hi));
   uxpadrow__tielo u9 (.LO(lo));
+  // the input side: clamp on the pad, secondary ESD stage, receiver
+  uxpadrow__ggnmos g1 (.PAD(pad));
+  uxpadrow__esdsec e1 (.PAD(pad), .CORE(core));
+  uxpadrow__schmitt_2 r1 (.A(core), .X(rx));
 endmodule
 V
 {
@@ -37,6 +41,7 @@ V
     echo "set_load 0.02 [all_outputs]"
     echo "report_checks -path_delay max -fields {slew cap input_pins} -digits 4"
     echo "report_checks -path_delay min -digits 4"
+    echo "report_checks -through [get_pins e1/CORE] -fields {slew cap} -digits 4"
     echo "report_power"
     echo "exit"
 } > "$W/sta.tcl"
@@ -46,5 +51,7 @@ if [ $rc -ne 0 ] || grep -qi "warning\|error" "$W/sta.log"; then
     echo "STA_FAIL $lib: $(grep -im3 'warning\|error' "$W/sta.log" | tr '\n' ' ')"; exit 1
 fi
 grep -q "data arrival time" "$W/sta.log" || { echo "STA_FAIL no timing path reported"; exit 1; }
+# the pad path is timed through the secondary ESD stage (its PAD -> CORE arc)
+grep -q "e1/CORE (uxpadrow__esdsec)" "$W/sta.log" || { echo "STA_FAIL no path through uxpadrow__esdsec PAD -> CORE"; exit 1; }
 n=$(grep -c "^Cell " "$W/sta.log")
 echo "sta: $n cells reported, path timed, no warnings ($lib)"
