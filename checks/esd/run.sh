@@ -5,6 +5,8 @@
 #                        at 0 and VDD, supply 1.1 VDD with them at 0 and 1.1 VDD
 #   clamp  CORNER        +5 V and -2 V pad steps (1 ns edges) through 50 ohm:
 #                        esdsec + buf_2 receiver; ggnmos + esdsec + buf_2; ggnmos alone
+#                        (waveforms also in $B/esd/run/clamp-LIB-TEMP/clamp.dat: time and
+#                        v(s1) v(pad1) v(core1) v(pad2) v(core2) v(pad3) pairs, for the datasheets)
 #   delay  CORNER        extra PAD -> receiver output delay and input charge of esdsec
 #   models CORNER        bench diode models against the kit's (DC currents)
 #   rvalue CORNER        R of esdsec (PAD to CORE, extracted) at this corner
@@ -129,6 +131,7 @@ clamp)
       cat <<EOF
 .control
 tran 20p 101n
+wrdata clamp.dat v(s1) v(pad1) v(core1) v(pad2) v(core2) v(pad3)
 meas tran core_max max v(core1) from=0 to=42n
 meas tran core_min min v(core1) from=61n to=101n
 meas tran pad_max max v(pad1) from=0 to=42n
