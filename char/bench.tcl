@@ -331,6 +331,12 @@ proc char::derive {p raw meta} {
             set pw [expr {$pw - $v * [dict get $raw i_$q]}]
         }
         dict set r leakage [expr {$pw * 1e9}]
+        # the operating point's resolution: every DC path ends in a source, so the source
+        # currents sum to zero but for round-off (A); a leakage below VDD x this is noise
+        set kcl 0.0
+        dict for {s ty} [dict get $d supplies] { set kcl [expr {$kcl + [dict get $raw i_$s]}] }
+        foreach q [stim_pins $d] { set kcl [expr {$kcl + [dict get $raw i_$q]}] }
+        dict set r kcl $kcl
         foreach o [load_pins $d] { dict set r v_$o [dict get $raw v_$o] }
         return $r
     }
