@@ -12,6 +12,8 @@ set pairs {
     buf_4 {buf_4 clkbuf_4}
     nand2_1 {nand2_1}
     nor2_1 {nor2_1}
+    rcvbuf_2 {buf_1 buf_2}
+    schmitt_2 {buf_1 buf_2}
 }
 set slew 0.1
 set loads {0.01 0.05}

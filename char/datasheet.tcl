@@ -4,6 +4,14 @@
 # this script: the edge plot), and the key numbers at the three corners beside the hd
 # twin.  Ours come from the committed Liberty files (interpolated at the stated point);
 # the hd twin's from the same bench (make compare, $B/char/compare.dict).
+# More per cell, from the benches that measure it (each must have run: mk/char.mk):
+#   description 'datasheet hyst': hysteresis table and transfer curves (char/input/hyst.sh
+#       results in $B/char/input/<cell>/, plot by char/input/plot_hyst.py)
+#   kind keeper: holding currents, overdrive and hold (char/input/keeper.tcl results in
+#       $B/char/input/keeper/keeper.tsv)
+#   kind esd: pin capacitance and leakage per state from the Liberty files; the +5 V / -2 V
+#       clamp waveforms and numbers (checks/esd/run.sh clamp: $B/esd/run/clamp-*/clamp.dat,
+#       $B/esd/results/clamp-*.txt, bounds from checks/esd/bounds.sh)
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 
@@ -93,6 +101,8 @@ proc svg_plot {file data title vdd} {
     set fh [open $file w]; puts $fh [join $L \n]; close $fh
 }
 
+source [file join [file dirname [info script]] datasheet_more.tcl]
+
 file mkdir $mddir $picdir
 set dir [file join $char::B char datasheet_sim]
 file mkdir $dir
@@ -100,8 +110,8 @@ foreach c $cells {
     set d [char::desc $c]
     set s [char::short $c]
     set kind [dict get $d kind]
-    set ins [char::pins_dir $d input]
-    set outs [concat [char::pins_dir $d output] [char::pins_dir $d inout]]
+    set ins [char::stim_pins $d]
+    set outs [char::load_pins $d]
     set T [dict get $libs tt]
     set M {}
     lappend M "# $c"
@@ -125,7 +135,7 @@ foreach c $cells {
         foreach p [dict keys [dict get $d pins]] {
             set dir_ [char::pin_attr $d $p dir]
             set cap ""
-            if {$dir_ eq "input"} {
+            if {$p in [char::stim_pins $d]} {
                 set pc [dict get $T pincap [list $c $p]]
                 set cap "[f [expr {1000 * [dict get $pc rise_capacitance]}] 2] / [f [expr {1000 * [dict get $pc fall_capacitance]}] 2]"
             }
@@ -143,25 +153,31 @@ foreach c $cells {
     if {[llength $arcs]} {
         set a [lindex $arcs 0]
         set pin [dict get $a pin]; set out [dict get $a out]
+        # the stated loads, within the output's table: an output whose max_capacitance is
+        # below the second load (an ESD stage into a receiver) is stated at max/4 and max
+        set cl $loads
+        set cm [char::pin_attr $d $out max_capacitance]
+        if {$cm ne "" && $cm < [lindex $loads 1]} { set cl [list [expr {min([lindex $loads 0], $cm / 4.0)}] $cm] }
         lappend M "## Key numbers (arc $pin -> $out, input slew $slew ns, 20-80 %)"
         lappend M ""
         lappend M "From the committed Liberty files (bilinear interpolation, as STA reads them).  Delays and"
         lappend M "transitions in ps, output rise / output fall; leakage: mean over input states (nW)."
-        set twins [expr {[dict exists $cmp pairs $s] ? [dict get $cmp pairs $s] : {}}]
+        set twins [expr {[dict exists $cmp pairs $s] && $cl eq $loads ? [dict get $cmp pairs $s] : {}}]
         if {[llength $twins]} {
             lappend M "Beside it: [join [lmap t $twins {string cat sky130_fd_sc_hd__ $t}] {, }] on the same bench (make compare)."
         }
         lappend M ""
-        lappend M "| corner | cell | delay @10 fF | transition @10 fF | delay @50 fF | Cin (fF) | leakage (nW) |"
+        set f0 [format %g [expr {1000 * [lindex $cl 0]}]]; set f1 [format %g [expr {1000 * [lindex $cl 1]}]]
+        lappend M "| corner | cell | delay @$f0 fF | transition @$f0 fF | delay @$f1 fF | Cin (fF) | leakage (nW) |"
         lappend M "|---|---|---|---|---|---|---|"
         foreach corner [char::corner_names] {
             set Lb [dict get $libs $corner]
             set v {}
             foreach g {cell_rise cell_fall rise_transition fall_transition} {
                 set tab [char::libread::find $Lb $c $out $pin $g]
-                foreach l $loads { dict set v $g $l [expr {1000 * [char::libread::interp $tab $slew $l]}] }
+                foreach l $cl { dict set v $g $l [expr {1000 * [char::libread::interp $tab $slew $l]}] }
             }
-            set l0 [lindex $loads 0]; set l1 [lindex $loads 1]
+            set l0 [lindex $cl 0]; set l1 [lindex $cl 1]
             set pc [dict get $Lb pincap [list $c $pin]]
             lappend M "| [char::corner $corner name] | **$s** | [f [dict get $v cell_rise $l0] 0] / [f [dict get $v cell_fall $l0] 0] | [f [dict get $v rise_transition $l0] 0] / [f [dict get $v fall_transition $l0] 0] | [f [dict get $v cell_rise $l1] 0] / [f [dict get $v cell_fall $l1] 0] | [f [expr {1000 * [dict get $pc capacitance]}] 2] | [f [dict get $Lb cell_leak $c] 4] |"
             foreach t $twins {
@@ -188,10 +204,15 @@ foreach c $cells {
             lappend M "| [char::corner $corner name] | [join [lmap o $outs {string map {-0.0000 0.0000} [f [dict get $r $corner v_$o] 4]}] { | }] | [char::fmt [dict get $r $corner leakage] 3] |"
         }
         lappend M ""
+    } elseif {$kind in {keeper esd}} {
+        # sections below
     } else {
         lappend M "No signal pins: rails, wells and implants[expr {$kind eq "tap" ? ", and the well taps (n-tap to VPWR, p-tap to VGND)" : ""}]."
         lappend M ""
     }
+    if {[dict exists $d datasheet] && "hyst" in [dict get $d datasheet]} { lappend M {*}[ds_hyst $c $picdir] }
+    if {$kind eq "keeper"} { lappend M {*}[ds_keeper $c] }
+    if {$kind eq "esd"} { lappend M {*}[ds_esd $c $picdir] }
     set fh [open [file join $mddir $c.md] w]; puts -nonewline $fh [join $M \n]; close $fh
     puts "\[datasheet\] [file join $mddir $c.md]"
 }

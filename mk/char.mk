@@ -39,16 +39,41 @@ char: char-build
 char-validate: $(CHAR_HD_EXT)
 	@tclsh char/validate.tcl docs/reports/char-validation.md $(CHAR_HD)
 
-CHAR_CMP := inv_2 inv_4 buf_2 buf_4 clkbuf_4 nand2_1 nor2_1
+CHAR_CMP := inv_2 inv_4 buf_1 buf_2 buf_4 clkbuf_4 nand2_1 nor2_1
 .PHONY: compare
 compare: char-ext $(foreach c,$(CHAR_CMP),$(B)/char/ext/sky130_fd_sc_hd__$(c).spice)
 	@tclsh char/compare.tcl docs/reports/compare.md
 
 # datasheets: Markdown in docs/datasheets (committed), pictures in $(B)/datasheets
 DS_PICS := $(foreach c,$(CHAR_CELLS),$(B)/datasheets/$(c)_sch.png $(B)/datasheets/$(c)_layout.png)
+# the benches some pages read (char/datasheet_more.tcl): hysteresis of the cells whose
+# description asks for it, the keeper bench, the ESD clamp bench at the sign-off corners
+DS_HYST   := $(notdir $(patsubst %/char.tcl,%,$(shell grep -l "datasheet.*hyst" cells/*/char.tcl)))
+DS_KEEPER := $(notdir $(patsubst %/char.tcl,%,$(shell grep -l "kind keeper" cells/*/char.tcl)))
+DS_ESD    := $(notdir $(patsubst %/char.tcl,%,$(shell grep -l "kind esd" cells/*/char.tcl)))
+DS_DATA   := $(foreach c,$(DS_HYST),$(B)/datasheets/$(c)_hyst.png) \
+             $(if $(DS_KEEPER),$(B)/char/input/keeper/keeper.tsv) \
+             $(if $(DS_ESD),$(foreach k,tt-25 ss-125 ff--40,$(B)/esd/results/clamp-$(k).txt))
 .PHONY: datasheets
-datasheets: compare $(DS_PICS)
+datasheets: compare $(DS_PICS) $(DS_DATA)
 	@tclsh char/datasheet.tcl docs/datasheets $(B)/datasheets
+
+$(B)/char/input/%/hyst.tsv: $(B)/mag/$(LIB)__%.mag char/input/hyst.sh
+	@echo "[datasheet] hysteresis bench: $*"
+	@char/input/hyst.sh $< $(B)/char/input/$* > $(B)/char/input/$*.hyst.log 2>&1 || { cat $(B)/char/input/$*.hyst.log; exit 1; }
+$(B)/datasheets/%_hyst.png: $(B)/char/input/%/hyst.tsv char/input/plot_hyst.py
+	@mkdir -p $(B)/datasheets
+	@python3 char/input/plot_hyst.py $(B)/char/input/$* $@ $(LIB)__$* > /dev/null
+$(B)/char/input/keeper/keeper.tsv: $(foreach c,$(DS_KEEPER),$(B)/mag/$(LIB)__$(c).mag) $(B)/mag/$(LIB)__buf_4.mag char/input/keeper.tcl
+	@echo "[datasheet] keeper bench: $(DS_KEEPER)"
+	@tclsh char/input/keeper.tcl $(B)/char/input/keeper $(foreach c,$(DS_KEEPER),$(LIB)__$(c)) > $(B)/char/input/keeper.log 2>&1 || { tail $(B)/char/input/keeper.log; exit 1; }
+# the clamp bench exits 1 where a bound is missed (ff -40 C: a known miss, docs/reports/esd.md);
+# the datasheet reports the numbers against the bounds, so only a run that wrote no results fails
+# (the R+C netlists the bench reads; their rule is in mk/esd.mk, read after this file)
+$(B)/esd/results/clamp-%.txt: $(foreach c,esdsec ggnmos buf_2,$(B)/esd/rc/$(LIB)__$(c).spice) checks/esd/run.sh checks/esd/models.sh checks/esd/bounds.sh
+	@echo "[datasheet] ESD clamp bench: $*"
+	@k=$*; k=$${k%%-*}:$${k#*-}; checks/esd/run.sh clamp $$k > $(B)/esd/clamp-$*.log 2>&1; \
+	  grep -q "core_max" $@ 2>/dev/null && [ -s $(B)/esd/run/clamp-$*/clamp.dat ] || { tail $(B)/esd/clamp-$*.log; rm -f $@; exit 1; }
 
 define DS_SCH
 $(B)/datasheets/$(1)_sch.png: cells/$(1)/$(LIB)__$(1).sch xschem/xschemrc

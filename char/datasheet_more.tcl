@@ -1,0 +1,286 @@
+# char/datasheet_more.tcl: datasheet sections of cells measured by their own benches
+# (sourced by char/datasheet.tcl; uses its procs f, its dicts libs and the char:: API).
+#   ds_hyst CELL PICDIR    hysteresis (char/input/hyst.sh results)
+#   ds_keeper CELL         keeper currents and overdrive (char/input/keeper.tcl results)
+#   ds_esd CELL PICDIR     ESD cells: pin capacitance and leakage (Liberty), clamp (checks/esd)
+# Every number is read from a file a bench wrote; a missing file is an error naming the
+# bench to run (make datasheets runs them, mk/char.mk).
+source [file join [file dirname [info script]] run.tcl]   ;# char::load_res, char::key
+
+proc ds_tsv {f what} {
+    if {![file exists $f]} { error "datasheet: no $f ($what; run make datasheets)" }
+    set h [open $f]; set ls [split [string trim [read $h]] \n]; close $h
+    set hdr [split [lindex $ls 0] \t]; set rows {}
+    foreach l [lrange $ls 1 end] { set r {}; foreach k $hdr v [split $l \t] { dict set r $k $v }; lappend rows $r }
+    return $rows
+}
+# the sign-off corners as the input and ESD benches name them: process, temperature
+proc ds_points {} {
+    return [lmap c [char::corner_names] {list $c [char::corner $c model] [char::corner $c temp] [char::corner $c name]}]
+}
+
+# ---- hysteresis ------------------------------------------------------------------------
+proc ds_hyst {c picdir} {
+    set s [char::short $c]
+    set rows [ds_tsv [file join $char::B char input $s hyst.tsv] "char/input/hyst.sh"]
+    set png [file join $picdir ${s}_hyst.png]
+    if {![file exists $png]} { error "datasheet: no $png (char/input/plot_hyst.py; run make datasheets)" }
+    set M {}
+    lappend M "## Hysteresis (char/input/hyst.sh)"
+    lappend M ""
+    lappend M "Slow triangular input (0 to VDD in 10 us and back), 10 fF on the output, R+C extraction.  VT+:"
+    lappend M "input voltage when the output rises through VDD/2; VT-: when it falls back.  The sign-off"
+    lappend M "corners; all nine process x temperature points are in docs/reports/input.md.  No hd cell has"
+    lappend M "hysteresis (the hd buffers above switch at one threshold)."
+    lappend M ""
+    lappend M "| corner | VT+ (V) | VT- (V) | width (V) | width / VDD |"
+    lappend M "|---|---|---|---|---|"
+    foreach pt [ds_points] {
+        lassign $pt corner model temp name
+        set hit ""
+        foreach r $rows { if {[dict get $r corner] eq $model && [dict get $r temp] == $temp} { set hit $r } }
+        if {$hit eq ""} { error "datasheet: no hysteresis point $model $temp for $c" }
+        set vdd [dict get $hit vdd]
+        lappend M "| $name | [f [dict get $hit vtp] 3] | [f [dict get $hit vtm] 3] | [f [dict get $hit width] 3] | [f [expr {100.0 * [dict get $hit width] / $vdd}] 1] % |"
+    }
+    set wmin ""
+    foreach r $rows {
+        set w [expr {[dict get $r width] / [dict get $r vdd]}]
+        if {$wmin eq "" || $w < [lindex $wmin 0]} { set wmin [list $w [dict get $r corner] [dict get $r temp]] }
+    }
+    lappend M ""
+    lappend M "Narrowest of the nine points: [f [expr {100.0 * [lindex $wmin 0]}] 1] % of VDD ([lindex $wmin 1] [lindex $wmin 2] C)."
+    lappend M ""
+    lappend M "!\[hysteresis\](../../build/datasheets/${s}_hyst.png)"
+    lappend M ""
+    return $M
+}
+
+# ---- keepers ---------------------------------------------------------------------------
+proc ds_keeper {c} {
+    set rows [ds_tsv [file join $char::B char input keeper keeper.tsv] "char/input/keeper.tcl"]
+    set M {}
+    lappend M "## Keeper (char/input/keeper.tcl)"
+    lappend M ""
+    lappend M "R+C extraction; driver: uxpadrow__buf_4 (R+C), 2 pF on the net, input edges 0.1 ns.  Hold @ VDD/2:"
+    lappend M "current the keeper gives with Z forced to VDD/2; max leak held: current with Z 10 % of VDD"
+    lappend M "from its rail (the largest leakage it holds a net against within 10 %); opposite rail: current"
+    lappend M "with Z driven to the other rail; own leakage: VPWR current with Z at its own rail (< 0.001 nA"
+    lappend M "is the simulator's floor); delays: buf_4 into 2 pF without / with the keeper; fight: distance"
+    lappend M "from the rail the driven net settles at; hold loss: a floating 2 pF net against the off output"
+    lappend M "stage of buf_4 over 1 ms, in % of VDD.  No hd cell is a keeper (sky130_fd_sc_hd has no bus"
+    lappend M "holder; lpflow_bleeder_1 is a switched pull-down): no twin."
+    lappend M ""
+    lappend M "| corner | hold @ VDD/2 (uA) | max leak held (uA) | opposite rail (uA) | own leakage (nA) | rise no / with (ps) | fall no / with (ps) | fight (mV) | hold loss 1 ms (%) |"
+    lappend M "|---|---|---|---|---|---|---|---|---|"
+    foreach pt [ds_points] {
+        lassign $pt corner model temp name
+        set key $model[expr {$temp}]
+        set hit ""
+        foreach r $rows { if {[dict get $r cell] eq $c && [dict get $r point] eq $key} { set hit $r } }
+        if {$hit eq ""} { error "datasheet: no keeper point $key for $c in keeper.tsv" }
+        set own [dict get $hit iddq_nA]
+        set own [expr {[string is double -strict $own] && abs($own) < 1e-3 ? "< 0.001" : [format %.3g $own]}]
+        lappend M "| $name | [f [dict get $hit ihold_uA] 2] | [f [dict get $hit i10_uA] 2] | [f [dict get $hit iopp_uA] 2] | $own | [f [dict get $hit tr_alone_ps] 0] / [f [dict get $hit tr_keeper_ps] 0] | [f [dict get $hit tf_alone_ps] 0] / [f [dict get $hit tf_keeper_ps] 0] | [f [dict get $hit vfight_mV] 1] | [format %.3g [dict get $hit hold_loss_pct]] |"
+    }
+    lappend M ""
+    return $M
+}
+
+# ---- ESD cells -------------------------------------------------------------------------
+proc ds_bounds {} {
+    set f [file join $char::root checks esd bounds.sh]
+    set h [open $f]; set t [read $h]; close $h
+    set b [dict create]
+    foreach k {CORE_HI CORE_LO RSRC VDD} {
+        if {![regexp -line "^$k=(\[-0-9.e\]+)" $t -> v]} { error "no $k in $f" }
+        dict set b $k $v
+    }
+    return $b
+}
+proc ds_clamp_res {model temp} {
+    set tag clamp-$model-$temp
+    set f [file join $char::B esd results $tag.txt]
+    if {![file exists $f]} { error "datasheet: no $f (checks/esd/run.sh clamp $model:$temp; run make datasheets)" }
+    set h [open $f]; set t [read $h]; close $h
+    set r [dict create]
+    foreach l [split $t \n] { if {[regexp {^RESULT \S+ clamp (\S+) (\S+)} $l -> k v]} { dict set r $k $v } }
+    foreach k {core_max core_min pad_max pad_min chain_core_max chain_core_min gg_pad_max gg_pad_min gg_i_pos gg_i_neg} {
+        if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]]} { error "datasheet: $f has no $k" }
+    }
+    return $r
+}
+proc ds_clamp_wave {model temp} {
+    set f [file join $char::B esd run clamp-$model-$temp clamp.dat]
+    if {![file exists $f]} { error "datasheet: no $f (checks/esd/run.sh clamp $model:$temp; run make datasheets)" }
+    set h [open $f]; set t [read $h]; close $h
+    # columns: time v(s1) time v(pad1) time v(core1) time v(pad2) time v(core2) time v(pad3)
+    set rows {}
+    foreach l [split [string trim $t] \n] {
+        set x [regexp -all -inline {\S+} $l]
+        lappend rows [list [expr {[lindex $x 0] * 1e9}] [lindex $x 1] [lindex $x 3] [lindex $x 5] [lindex $x 7] [lindex $x 9] [lindex $x 11]]
+    }
+    return $rows
+}
+# panels side by side: panels = list of {title rows}; series = list of {column colour label}
+proc ds_svg_panels {file title panels series ylo yhi hlines} {
+    set n [llength $panels]
+    set PW 300; set PH 220; set M 50
+    set W [expr {$M + $n * ($PW + $M)}]; set H [expr {$PH + 2 * $M + 40}]
+    set L {}
+    lappend L "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" font-family=\"sans-serif\" font-size=\"11\">"
+    lappend L "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>"
+    lappend L "<text x=\"[expr {$W / 2}]\" y=\"16\" text-anchor=\"middle\" font-size=\"13\">[string map {& &amp; < &lt;} $title]</text>"
+    set k 0
+    foreach p $panels {
+        lassign $p ptitle rows
+        set x0 [expr {$M + $k * ($PW + $M)}]; set y0 $M
+        set tmax [lindex $rows end 0]
+        set sx [list apply {{x0 PW tmax t} {expr {$x0 + $PW * $t / $tmax}}} $x0 $PW $tmax]
+        set sy [list apply {{y0 PH ylo yhi v} {expr {$y0 + $PH - $PH * ($v - $ylo) / ($yhi - $ylo)}}} $y0 $PH $ylo $yhi]
+        lappend L "<rect x=\"$x0\" y=\"$y0\" width=\"$PW\" height=\"$PH\" fill=\"none\" stroke=\"black\"/>"
+        lappend L "<text x=\"[expr {$x0 + $PW / 2}]\" y=\"[expr {$y0 - 6}]\" text-anchor=\"middle\">$ptitle</text>"
+        for {set v [expr {int(ceil($ylo))}]} {$v <= $yhi} {incr v} {
+            set y [{*}$sy $v]
+            lappend L "<line x1=\"$x0\" y1=\"[f $y 1]\" x2=\"[expr {$x0 + $PW}]\" y2=\"[f $y 1]\" stroke=\"[expr {$v == 0 ? "#999" : "#ddd"}]\"/>"
+            lappend L "<text x=\"[expr {$x0 - 4}]\" y=\"[f [expr {$y + 4}] 1]\" text-anchor=\"end\">$v</text>"
+        }
+        for {set t 0} {$t <= $tmax} {incr t 20} {
+            set x [{*}$sx $t]
+            lappend L "<text x=\"[f $x 1]\" y=\"[expr {$y0 + $PH + 14}]\" text-anchor=\"middle\">$t</text>"
+        }
+        lappend L "<text x=\"[expr {$x0 + $PW / 2}]\" y=\"[expr {$y0 + $PH + 28}]\" text-anchor=\"middle\">time (ns)</text>"
+        foreach hl $hlines {
+            lassign $hl v col lab
+            set y [{*}$sy $v]
+            lappend L "<line x1=\"$x0\" y1=\"[f $y 1]\" x2=\"[expr {$x0 + $PW}]\" y2=\"[f $y 1]\" stroke=\"$col\" stroke-dasharray=\"4,3\"/>"
+            set ty [expr {$v < 0 ? $y + 12 : $y - 3}]
+            lappend L "<text x=\"[expr {$x0 + $PW - 2}]\" y=\"[f $ty 1]\" text-anchor=\"end\" fill=\"$col\">$lab</text>"
+        }
+        set step [expr {max(1, [llength $rows] / 1500)}]
+        foreach sr $series {
+            lassign $sr col colour lab
+            set pts {}
+            for {set i 0} {$i < [llength $rows]} {incr i $step} {
+                set r [lindex $rows $i]
+                lappend pts "[f [{*}$sx [lindex $r 0]] 1],[f [{*}$sy [lindex $r $col]] 1]"
+            }
+            lappend L "<polyline fill=\"none\" stroke=\"$colour\" stroke-width=\"1.3\" points=\"[join $pts { }]\"/>"
+        }
+        incr k
+    }
+    set x [expr {$M}]
+    foreach sr $series {
+        lassign $sr col colour lab
+        lappend L "<line x1=\"$x\" y1=\"[expr {$H - 10}]\" x2=\"[expr {$x + 20}]\" y2=\"[expr {$H - 10}]\" stroke=\"$colour\" stroke-width=\"2\"/>"
+        lappend L "<text x=\"[expr {$x + 24}]\" y=\"[expr {$H - 6}]\">$lab</text>"
+        incr x 200
+    }
+    lappend L "</svg>"
+    set h [open $file w]; puts $h [join $L \n]; close $h
+}
+
+proc ds_esd {c picdir} {
+    global libs
+    set d [char::desc $c]
+    set s [char::short $c]
+    set ins [char::stim_pins $d]
+    set b [ds_bounds]
+    set M {}
+    # pin capacitance and leakage per state, from the committed Liberty files
+    lappend M "## Pin capacitance and leakage (Liberty, three corners)"
+    lappend M ""
+    lappend M "From the committed Liberty files (make char: ngspice on the R+C extraction).  Capacitance:"
+    lappend M "charge the pin's source delivers over an edge (slew [format %.3f [lindex [char::slews $c] 2]] ns) / VDD, settled, with"
+    lappend M "the outputs at their smallest table load; leakage: power from every source, operating point."
+    lappend M "Resolution: VDD x the largest sum of all source currents over the leakage points (zero but"
+    lappend M "for the operating point's round-off; from the characterization results, make char)."
+    set states [char::vectors $ins]
+    set hdr "| corner |"; set sep "|---|"
+    foreach p $ins { append hdr " $p capacitance rise / fall (fF) |"; append sep "---|" }
+    foreach v $states { append hdr " leakage [char::when $v] (nW) |"; append sep "---|" }
+    append hdr " resolution (nW) |"; append sep "---|"
+    lappend M "" $hdr $sep
+    set small 0
+    foreach corner [char::corner_names] {
+        set Lb [dict get $libs $corner]
+        set res [char::load_res $c $corner]
+        if {[dict get $res key] ne [char::key $c]} { error "datasheet: results of $c $corner are stale (run make char)" }
+        set kcl 0.0
+        dict for {id x} [dict get $res points] {
+            if {[dict get $x point type] eq "leak"} { set kcl [expr {max($kcl, abs([dict get $x result kcl]))}] }
+        }
+        set rn [expr {[char::corner $corner vdd] * $kcl * 1e9}]
+        set row "| [char::corner $corner name] |"
+        foreach p $ins {
+            set pc [dict get $Lb pincap [list $c $p]]
+            append row " [f [expr {1000 * [dict get $pc rise_capacitance]}] 2] / [f [expr {1000 * [dict get $pc fall_capacitance]}] 2] |"
+        }
+        foreach v $states {
+            set x [dict get $Lb leak [list $c [char::when $v]]]
+            if {$x != 0 && abs($x) <= $rn} { incr small; append row " [format %.3g $x] (below resolution) |" } else { append row " [format %.3g $x] |" }
+        }
+        append row " [format %.2g $rn] |"
+        lappend M $row
+    }
+    lappend M ""
+    if {$small} {
+        lappend M "A value below the resolution is noise (it can come out negative); the Liberty files carry it"
+        lappend M "as measured.  The cell's real leakage there is smaller than the resolution."
+        lappend M ""
+    }
+    # the clamp bench
+    set pts [ds_points]
+    set res {}; set panels {}
+    foreach pt $pts {
+        lassign $pt corner model temp name
+        dict set res $corner [ds_clamp_res $model $temp]
+        lappend panels [list "$model $temp C" [ds_clamp_wave $model $temp]]
+    }
+    set hi [dict get $b CORE_HI]; set lo [dict get $b CORE_LO]
+    lappend M "## Clamp (checks/esd/run.sh clamp; docs/reports/esd.md)"
+    lappend M ""
+    lappend M "A source steps 0 -> +5 V (1 ns edge, held 39 ns) and 0 -> -2 V (held 39 ns) through [dict get $b RSRC] ohm"
+    lappend M "into PAD, R+C extraction, the kit's models and temperature of each corner with VPWR at [dict get $b VDD] V at"
+    lappend M "every corner (as the ESD benches; diodes: their copies of the kit's cards, docs/reports/esd.md)."
+    lappend M ""
+    if {"CORE" in [dict keys [dict get $d pins]]} {
+        lappend M "The receiver on CORE is uxpadrow__buf_2 (its output at 5 fF)."
+        lappend M "Bounds (issue 5): CORE peak <= $hi V, CORE minimum >= $lo V."
+        lappend M ""
+        lappend M "| corner | CORE peak (V) | CORE min (V) | PAD peak / min (V) | with ggnmos on PAD: CORE peak / min (V) | verdict |"
+        lappend M "|---|---|---|---|---|---|"
+        foreach pt $pts {
+            lassign $pt corner model temp name
+            set r [dict get $res $corner]
+            set v {}
+            if {[dict get $r core_max] > $hi} { lappend v "**over by [f [expr {1000 * ([dict get $r core_max] - $hi)}] 0] mV** (known miss, esd.md)" }
+            if {[dict get $r core_min] < $lo} { lappend v "**under by [f [expr {1000 * ($lo - [dict get $r core_min])}] 0] mV**" }
+            lappend M "| $model $temp C | [f [dict get $r core_max] 3] | [f [dict get $r core_min] 3] | [f [dict get $r pad_max] 3] / [f [dict get $r pad_min] 3] | [f [dict get $r chain_core_max] 3] / [f [dict get $r chain_core_min] 3] | [expr {[llength $v] ? [join $v {; }] : "within bounds"}] |"
+        }
+        set series {{1 "#999999" "source (open circuit)"} {2 "#1f77b4" "PAD"} {3 "#d62728" "CORE"}}
+        set hl [list [list $hi "#d62728" "CORE peak bound $hi V"] [list $lo "#d62728" "CORE min bound $lo V"]]
+        set title "$c: PAD and CORE on the +5 V and -2 V steps (through [dict get $b RSRC] ohm, buf_2 on CORE)"
+    } else {
+        lappend M "The models have no avalanche or snapback (docs/reports/esd.md): on the +5 V step the pad follows"
+        lappend M "the source; on the -2 V step the drain junction and the channel conduct.  ggnmos alone on PAD:"
+        lappend M ""
+        lappend M "| corner | PAD peak, +5 V step (V) | PAD min, -2 V step (V) | peak source current + / - (mA) |"
+        lappend M "|---|---|---|---|"
+        foreach pt $pts {
+            lassign $pt corner model temp name
+            set r [dict get $res $corner]
+            lappend M "| $model $temp C | [f [dict get $r gg_pad_max] 3] | [f [dict get $r gg_pad_min] 3] | [f [expr {-1000 * [dict get $r gg_i_pos]}] 3] / [f [expr {1000 * [dict get $r gg_i_neg]}] 3] |"
+        }
+        set series {{1 "#999999" "source (open circuit)"} {6 "#1f77b4" "PAD (ggnmos alone)"}}
+        set hl {}
+        set title "$c: PAD on the +5 V and -2 V steps (through [dict get $b RSRC] ohm), ggnmos alone"
+    }
+    lappend M ""
+    lappend M "No hd cell does this job (sky130_fd_sc_hd has no ESD cell; its diode_2 is an antenna diode): no twin."
+    lappend M ""
+    ds_svg_panels [file join $picdir ${s}_clamp.svg] $title $panels $series -2.5 5.5 $hl
+    lappend M "!\[clamp\](../../build/datasheets/${s}_clamp.svg)"
+    lappend M ""
+    return $M
+}
