@@ -20,7 +20,7 @@ Everything here is tclsh 8.6 + Magic + ngspice.  Build products go to `$B/char/`
 | `resim.tcl` | test: one arc per cell re-simulated between table indices vs the Liberty interpolation |
 | `validate.tcl`, `validation_notes.md`, `extract_conly.tcl` | hd validation report (docs/reports/char-validation.md) |
 | `compare.tcl` | our cells beside hd twins on the same bench (docs/reports/compare.md) |
-| `datasheet.tcl`, `layout_png.py` | datasheets (docs/datasheets/*.md; pictures in build/datasheets) |
+| `datasheet.tcl`, `datasheet_more.tcl`, `layout_png.py` | datasheets (docs/datasheets/*.md; pictures in build/datasheets); `datasheet_more.tcl`: the hysteresis, keeper and ESD sections |
 
 ## Make targets (mk/char.mk)
 
@@ -31,7 +31,7 @@ Everything here is tclsh 8.6 + Magic + ngspice.  Build products go to `$B/char/`
 | `make char-ext` | R+C netlists of every described cell (a prerequisite of `make test`) |
 | `make char-validate` | docs/reports/char-validation.md (hd buf_4, buf_16, clkbuf_8 vs the kit's tt Liberty) |
 | `make compare` | docs/reports/compare.md (our cells beside hd twins, three corners) |
-| `make datasheets` | docs/datasheets/*.md; pictures into build/datasheets (no PDF: no converter on the machine) |
+| `make datasheets` | docs/datasheets/*.md; pictures into build/datasheets (no PDF: no converter on the machine); runs `make compare` and the benches the pages read: char/input/hyst.sh (cells with `datasheet hyst`), char/input/keeper.tcl (kind keeper), checks/esd/run.sh clamp at tt 25 / ss 125 / ff -40 (kind esd) |
 
 A new cell: add `cells/<short>/char.tcl`, run `make char` (and `make datasheets`), commit
 lib/, verilog/ and docs/datasheets/.  Whoever changes char/bench.tcl, char/char.tcl or
@@ -59,7 +59,11 @@ half a minute on 8 cores).
 ## Tests (tests/lists/60-char.sh)
 
 `char-equal`, `char-sta-<corner>` (3), `char-yosys-<corner>` (3), `char-openroad`, `char-verilog-lint`,
-`char-func-tt-ss`, `char-resim` (all three corners, tolerance 10 %), and planted faults:
+`char-func-tt-ss`, `char-resim` (all three corners, tolerance 10 %), and planted faults.
+`char-sta-*` also times the pad path pad -> ggnmos/esdsec -> schmitt_2 and fails without a
+path through esdsec's PAD -> CORE arc.  `char-func-tt-ss` compares every cell with outputs;
+a cell with signal pins and no output (ggnmos) must name, in its description's `tests`, the
+tests that check it instead, each a passing test of tests/lists.  Planted faults:
 a tt Liberty copy with inv_2's cell_rise[4][4] halved (caught by `char-equal` and by
 `char-resim`), a nand2_1 model turned into an AND (caught by `char-func-tt-ss`).
 
@@ -106,11 +110,24 @@ A Tcl script whose result is a dict.  Example (a tri-state driver):
 | `arcs` | explicit arc list, replaces the derived one (format of `char::arcs`) |
 | `dont_use` | 1: synthesis must not pick the cell |
 | `supplies` | dict port -> pg_type (default `VPWR primary_power VGND primary_ground VPB nwell VNB pwell`); power-type ports sit at VDD, the others at 0 |
+| pin `drive` | 1 on an `inout` pin: the bench drives it with a source like an input (its capacitance and the leakage per its state are measured; Liberty `capacitance` on the inout pin).  For pad pins with no logic behind them (ggnmos) |
+| `models` | `full`: decks load the kit's whole sky130.lib.spice section (needed for res_xhigh_po and other legacy-include devices); default: the continuous models only |
+| `settle_floor` | ns: floor of the settle time after each edge (default 0.5); for slow RC cells (esdsec: 10) |
+| `passive` | 1: the output's load charges from the input through the cell, not from a supply; internal energy is then the supply energy as measured (no C V^2 taken off) |
+| `tests` | for a cell with signal pins but no output to compare with Verilog: the names of the `make test` tests that check it instead (char/funccheck.tcl fails if one is not a passing test of tests/lists) |
+| `datasheet` | extra datasheet sections: `hyst` (hysteresis table and transfer curves, from char/input/hyst.sh) |
 
 Arcs are derived from the functions (`char::arcs CELL`): for each input of a function, the
 first side vector (binary order) that makes the output follow it, with its sense; for each
 pin of a `three_state` expression, one enable/disable arc per output value (data 0, data 1).
 Every port of the extracted subcircuit must be a pin or a supply in the description.
+
+A netlist that holds kit diodes (sky130_fd_pr__diode_*) is simulated through
+`checks/esd/models.sh`: diode area/perim rescaled from Magic's internal units, and the ESD
+benches' copies of pd2nw/pw2nd (rs = 0, linear sidewall capacitance) instead of the kit's
+cards, whose 1e-10 ohm rs stalls transients (a single 40 ns transient of esdsec took 7 min
+and 577k time points with the kit's cards).  The copies are checked against the kit's
+cards by the esd-models tests (docs/reports/esd.md); `models.sh` is part of the cache key.
 
 ## 3. Run points: `char::run`
 
@@ -128,7 +145,7 @@ default `$B/char/ext/CELL.spice`).
 | `arc` | `pin out slew load` (ns, pF); `side sense` derived if absent | `delay_rise delay_fall` (50-50, by output edge), `tran_rise tran_fall` (20-80), `tran1090_rise tran1090_fall`, `energy_rise energy_fall` (internal, pJ), `etotal_rise etotal_fall` (supply energy, pJ), `cin_rise cin_fall` (pF, of `pin`), `settled` |
 | `tri` | `pin` (the enable), `out data slew load`; `side en` derived; `rpull` (default 100 kohm) | `enable_delay enable_tran enable_tran1090 disable_delay energy_enable energy_disable etotal_enable etotal_disable cin_rise cin_fall` |
 | `cap` | `pin slew side`, `load` on every output (default 0) | `cin_rise cin_fall` |
-| `leak` | `state` (dict pin -> 0/1 for every input) | `leakage` (nW, from every source), `v_<out>` (V) for each output |
+| `leak` | `state` (dict pin -> 0/1 for every input and driven pin) | `leakage` (nW, from every source), `v_<out>` (V) for each output, `kcl` (A: the sum of all source currents, zero but for the operating point's round-off: the resolution of `leakage` is about VDD x |kcl|) |
 
 Definitions (what the bench measures):
 
@@ -138,7 +155,12 @@ Definitions (what the bench measures):
   each window; otherwise the point is re-run with 3x the settle time, up to 3 times).
 - Delay: input 50 % to output 50 %.  Transition: 20-80 % (Liberty) and 10-90 %.
 - Energy per window: integral of VDD x current of the power-type supplies (VPWR, VPB),
-  minus the static current at the end of the window times the window (leakage).  Internal
+  minus the static current at the end of the window times the window (leakage).  The static
+  currents (supplies, input) are sampled one maximum time step before the window's end: the
+  next edge starts exactly there, and a sample at the end itself (times written with 6
+  digits) could land just past it and read the edge's displacement current (it did: up to
+  0.08 pJ of error on esdsec, and many internal-power entries of the logic cells, e.g.
+  inv_2's fall_power, had come out negative from it before this was changed).  Internal
   energy: the window where the output rises minus C_load x VDD^2 (what the supply gives the
   load); the falling-output window as measured.  Per full cycle, internal_rise + internal_fall
   = total - C V^2, the same sum as the kit's split (which subtracts C V^2 / 2 from each).
@@ -164,6 +186,35 @@ A failed measure is an error naming the point and the log; nothing is filled in.
     tclsh char/bench.tcl cell inv_4 corner tt type arc pin A out Y slew 0.05 load 0.1
     tclsh char/bench.tcl cell sky130_fd_sc_hd__ebufn_4 corner ss type tri pin TE_B out Z data 1 slew 0.1 load 0.05
     tclsh char/bench.tcl cell nand2_1 corner ff type leak state {A 1 B 0}
+
+## ESD cells (kind esd)
+
+- `uxpadrow__esdsec` (PAD - R1 about 88 kohm - CORE; diodes CORE-VPWR, CORE-VGND):
+  described as it is used, between a pad and a receiver: PAD `input`, CORE `output` with
+  `function : "(PAD)"` and a measured PAD -> CORE `combinational` arc (tables over input slew x
+  CORE load 0.5 ... 20 fF, a receiver's input; `max_capacitance` 0.02 pF).  A library user
+  then gets the pad path timed through the stage (1.0-2.6 ns over the tables: R1 charging the diodes
+  and the load) and the receiver sees a realistic slew; with PAD/CORE as inout and no
+  function, STA would cut the path at the cell and start CORE unclocked.  CORE's transition
+  is the RC's (2-5 ns), so its `max_transition` is 10 ns (1.5 ns would flag every use).
+  `dont_use`/`dont_touch`: synthesis must never pick it as a buffer (it is a resistor, it
+  cannot drive).  It is `passive` (CORE's load charges from PAD): internal power is the
+  VPWR energy as measured (the diode charge exchanged with VPWR, about +-0.015 pJ per edge).
+  PAD's `capacitance` is the settled charge / VDD with CORE at the smallest table load
+  (R1 and the diodes behind it included, about 18-21 fF): a load on CORE adds to what the pad's
+  driver charges, through R1, which STA does not model.  No VPB/VNB (wells tied in the cell).
+  Verilog: `buf (CORE, PAD)` with the specify delay of the arc.
+- `uxpadrow__ggnmos`: PAD `inout` with `drive 1`, no function, no timing: pin capacitance
+  (drain junctions, about 20 fF) and leakage with PAD low and high.  Verilog: an inout port
+  and nothing else.  Its clamping is checked by the ESD benches (`tests` in its description).
+- Leakage resolution: every leak point records `kcl`, the sum of all source currents (zero
+  but for the operating point's round-off).  On esdsec's R+C netlist it is about 3.5e-14 A
+  (the same with gmin 1e-12 ... 1e-18 and tighter tolerances, slightly different with KLU:
+  round-off on the low-ohm R network), so VDD x kcl is about 6e-5 nW; on ggnmos up to 8e-15 A,
+  on inv_2 1e-17 A.  esdsec's leakage at tt and ff is below it (the current through R1
+  into PAD at tt, PAD low, is 6.9e-15 A): the Liberty carries the bench value as measured
+  (about -5e-5 nW: noise, negative), the datasheet marks it "below resolution".  At ss 125 C
+  it is real (0.7-1.0 nW, as in docs/reports/esd.md).
 
 ## Comparing with the kit
 
