@@ -6,7 +6,7 @@
 
 | pin | direction | function | capacitance tt (fF, rise / fall) | max_capacitance (pF) |
 |---|---|---|---|---|
-| A | input |  | 2.84 / 2.80 |  |
+| A | input |  | 2.83 / 2.80 |  |
 | X | output | A |  | 0.30 |
 
 Supplies: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
@@ -26,7 +26,7 @@ Beside it: sky130_fd_sc_hd__buf_2 on the same bench (make compare).
 | tt_025C_1v80 | **buf_2** | 119 / 129 | 63 / 42 | 237 / 198 | 2.82 | 0.5860 |
 | | hd buf_2 | 146 / 175 | 76 / 49 | 307 / 256 | 1.88 | 0.0042 |
 | ss_125C_1v60 | **buf_2** | 157 / 164 | 80 / 58 | 302 / 266 | 2.79 | 9.3408 |
-| | hd buf_2 | 207 / 237 | 101 / 70 | 418 / 359 | 1.83 | 0.0427 |
+| | hd buf_2 | 207 / 237 | 101 / 70 | 418 / 359 | 1.84 | 0.0427 |
 | ff_n40C_1v95 | **buf_2** | 93 / 109 | 55 / 34 | 196 / 163 | 2.84 | 0.1545 |
 | | hd buf_2 | 115 / 137 | 66 / 38 | 258 / 197 | 1.89 | 0.0131 |
 

@@ -6,7 +6,7 @@
 
 | pin | direction | function | capacitance tt (fF, rise / fall) | max_capacitance (pF) |
 |---|---|---|---|---|
-| A | input |  | 5.17 / 5.13 |  |
+| A | input |  | 5.16 / 5.13 |  |
 | Y | output | !A |  | 0.30 |
 
 Supplies: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
