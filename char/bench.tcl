@@ -115,7 +115,7 @@ proc char::deck_header {cell corner kind {net ""}} {
     set vdd [corner $corner vdd]
     set L {}
     lappend L "* uxpadrow char bench: $cell $corner ($kind)"
-    set m [models $corner [expr {[dict exists $d models] && [dict get $d models] eq "full"}]]
+    set m [models $corner [expr {[dict exists $d models] ? [dict get $d models] : ""}]]
     if {[lindex $m 0] eq "lib"} {
         lappend L ".lib \"[lindex $m 1]\" [lindex $m 2]"
     } else {
@@ -173,7 +173,9 @@ proc char::point_tran {p idx} {
     set t1s $td
     set t1e [expr {$td + $trf + $tset}]
     set tstop [expr {$t1e + $trf + $tset}]
-    set tmax [expr {min(20e-12, max(0.5e-12, $trf / 10.0))}]
+    # maximum time step: a tenth of the input ramp (at most 20 ps), or the description's
+    # 'tstep' (ns) for a cell whose own edges are nanoseconds long (esdsec)
+    set tmax [expr {[dict exists $d tstep] ? [dict get $d tstep] * 1e-9 : min(20e-12, max(0.5e-12, $trf / 10.0))}]
     set C {}
     lappend C "* point $idx: [dict get $p id]"
     # inputs: the switching pin pulses, the others sit at their side value

@@ -40,13 +40,18 @@ proc char::is_ours {cell} { variable lib; return [string match ${lib}__* [full $
 # parameters); the legacy discrete includes (corners/, rescap/: RF devices, vpp caps,
 # SONOS, SRAM) are left out.  They cost ~3 s of loading per ngspice run and no cell of
 # ours uses them; results on our cells were identical with and without them.  A cell
-# that needs them sets 'models full' in its description.
-proc char::models {corner {full 0}} {
+# that needs them sets 'models full' in its description, or names the few files it needs
+# (relative to libs.tech/combined), e.g. 'models {rescap/sky130_fd_pr__model__res.model.spice}'
+# for the res_xhigh_po_0p35 wrapper subcircuits, which are added after the continuous models.
+proc char::models {corner {extra ""}} {
     variable B; variable pdk_root; variable pdk
     set lib [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
     set sec [corner $corner model]
-    if {$full} { return [list lib $lib $sec] }
+    if {$extra eq "full"} { return [list lib $lib $sec] }
     set out [file join $B char models $sec.spice]
+    if {[llength $extra]} {
+        set out [file join $B char models $sec.[string range [lindex [exec sha1sum << $extra] 0] 0 7].spice]
+    }
     set fh [open $lib]; set t [read $fh]; close $fh
     if {![regexp "\n\.lib $sec\n(.*?)\n\.endl $sec" $t -> body]} { error "no section $sec in $lib" }
     set dir [file dirname $lib]
@@ -58,6 +63,10 @@ proc char::models {corner {full 0}} {
         } elseif {[string match .param* $line]} {
             lappend L $line
         }
+    }
+    foreach f $extra {
+        if {![file exists [file join $dir $f]]} { error "models: no [file join $dir $f]" }
+        lappend L ".include \"[file join $dir $f]\""
     }
     set new [join $L \n]\n
     if {![file exists $out] || [string compare $new [read [set fh [open $out]]][close $fh]] != 0} {

@@ -111,7 +111,8 @@ A Tcl script whose result is a dict.  Example (a tri-state driver):
 | `dont_use` | 1: synthesis must not pick the cell |
 | `supplies` | dict port -> pg_type (default `VPWR primary_power VGND primary_ground VPB nwell VNB pwell`); power-type ports sit at VDD, the others at 0 |
 | pin `drive` | 1 on an `inout` pin: the bench drives it with a source like an input (its capacitance and the leakage per its state are measured; Liberty `capacitance` on the inout pin).  For pad pins with no logic behind them (ggnmos) |
-| `models` | `full`: decks load the kit's whole sky130.lib.spice section (needed for res_xhigh_po and other legacy-include devices); default: the continuous models only |
+| `models` | default: the kit's continuous models only; `full`: the whole sky130.lib.spice section; or a list of extra files relative to libs.tech/combined added after the continuous models (esdsec: `rescap/sky130_fd_pr__model__res.model.spice`, the res_xhigh_po_0p35 wrapper; same results as `full`, a quarter of the load time) |
+| `tstep` | ns: maximum time step of the cell's transients, instead of a tenth of the input ramp (at most 20 ps); for cells whose own edges take nanoseconds (esdsec: 0.02) |
 | `settle_floor` | ns: floor of the settle time after each edge (default 0.5); for slow RC cells (esdsec: 10) |
 | `passive` | 1: the output's load charges from the input through the cell, not from a supply; internal energy is then the supply energy as measured (no C V^2 taken off) |
 | `tests` | for a cell with signal pins but no output to compare with Verilog: the names of the `make test` tests that check it instead (char/funccheck.tcl fails if one is not a passing test of tests/lists) |
