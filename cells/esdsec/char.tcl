@@ -7,9 +7,13 @@
 # load charges from PAD, so internal energy is the supply energy as measured.  Wells are
 # tied inside the cell (rings on VPWR/VGND): no VPB/VNB.  The RC settles in nanoseconds:
 # the bench's settle-time floor is 10 ns; CORE's transition is the RC's, several ns, so its
-# max_transition is 10 ns (char/README.md, ESD cells).  R1 (res_xhigh_po_0p35) is in the
-# kit's full model set only: models full.
-dict create kind esd dont_use 1 passive 1 settle_floor 10.0 models full \
+# max_transition is 10 ns (char/README.md, ESD cells).  R1 (res_xhigh_po_0p35): its wrapper
+# subcircuit is in the kit's rescap/ file, added to the continuous models (results equal to
+# the full model set's, one run 1.9 s instead of 7.7 s).  Its edges take nanoseconds: the
+# bench's time step is capped at 20 ps (tstep) rather than a tenth of the input ramp (delays
+# within 0.03 %, capacitance within 2 % of the finer step at the fastest input slew; 4x faster).
+dict create kind esd dont_use 1 passive 1 settle_floor 10.0 tstep 0.02 \
+    models {rescap/sky130_fd_pr__model__res.model.spice} \
     supplies {VPWR primary_power VGND primary_ground} \
     pins {
         PAD  {dir input}
