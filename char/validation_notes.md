@@ -32,7 +32,7 @@ in the generated tables.
    equivalent) lies between VPWR alone and VPWR + VPB; we count every supply, wells
    included.  These are femtowatt-to-picowatt figures, of no weight in a design.
 
-5. **Internal energy at the largest load (ours +17 to +45 %).**  The internal energy is the
+5. **Internal energy at the largest load (ours +17 to +49 %).**  The internal energy is the
    supply energy minus C V^2; at 5 pF that is 0.23 pJ left of 16.4 pJ drawn.  The
-   differences (0.07 pJ buf_16, 0.02 pJ clkbuf_8, 0.008 pJ buf_4) are 0.4-0.7 % of the
+   differences (0.08 pJ buf_16, 0.02 pJ clkbuf_8, 0.008 pJ buf_4) are 0.4-0.7 % of the
    total energy per cycle; at small and medium loads ours is within 2-10 % of the kit.

@@ -38,8 +38,8 @@ column is the largest absolute difference over all 49 points.
 | cell_fall (ns) | +10.7 % | +7.4 % | +15.2 % | 0.2013 / 0.1837 (+9.6 %) | 0.7175 / 0.6505 (+10.3 %) |
 | rise_transition (ns) | +18.3 % | +8.7 % | +41.3 % | 0.0717 / 0.0595 (+20.7 %) | 1.6981 / 1.5124 (+12.3 %) |
 | fall_transition (ns) | +18.7 % | +6.8 % | +52.4 % | 0.0511 / 0.0418 (+22.4 %) | 0.7130 / 0.6334 (+12.6 %) |
-| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0506 / 0.0461 pJ (+9.7 %); load 0.0168 pF: 0.0527 / 0.0497 pJ (+6.1 %); load 0.5612 pF: 0.0546 / 0.0465 pJ (+17.4 %) ||||
-| input capacitance A (pF) | ours 0.00248 (rise 0.00249, fall 0.00247) / kit 0.00240 (rise 0.00252, fall 0.00228): +3.5 % |||||
+| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0503 / 0.0461 pJ (+9.1 %); load 0.0168 pF: 0.0523 / 0.0497 pJ (+5.4 %); load 0.5612 pF: 0.0546 / 0.0465 pJ (+17.5 %) ||||
+| input capacitance A (pF) | ours 0.00248 (rise 0.00250, fall 0.00247) / kit 0.00240 (rise 0.00252, fall 0.00228): +3.5 % |||||
 | leakage | !A: 0.0111 / 0.0055 nW (+103.1 %); A: 0.0036 / 0.0042 nW (-13.9 %) |||||
 
 ## buf_16
@@ -50,8 +50,8 @@ column is the largest absolute difference over all 49 points.
 | cell_fall (ns) | -7.6 % | -17.3 % | -3.0 % | 0.2157 / 0.2267 (-4.8 %) | 1.5138 / 1.8105 (-16.4 %) |
 | rise_transition (ns) | -4.5 % | -14.5 % | +20.6 % | 0.0671 / 0.0735 (-8.8 %) | 4.2794 / 5.0073 (-14.5 %) |
 | fall_transition (ns) | -2.7 % | -18.0 % | +28.5 % | 0.0470 / 0.0481 (-2.3 %) | 2.0791 / 2.5356 (-18.0 %) |
-| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.2106 / 0.2030 pJ (+3.8 %); load 0.0500 pF: 0.2189 / 0.2143 pJ (+2.2 %); load 5.0000 pF: 0.2256 / 0.1553 pJ (+45.3 %) ||||
-| input capacitance A (pF) | ours 0.01418 (rise 0.01428, fall 0.01408) / kit 0.01364 (rise 0.01431, fall 0.01297): +4.0 % |||||
+| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.2115 / 0.2030 pJ (+4.2 %); load 0.0500 pF: 0.2191 / 0.2143 pJ (+2.3 %); load 5.0000 pF: 0.2320 / 0.1553 pJ (+49.4 %) ||||
+| input capacitance A (pF) | ours 0.01418 (rise 0.01418, fall 0.01419) / kit 0.01364 (rise 0.01431, fall 0.01297): +4.0 % |||||
 | leakage | !A: 0.0447 / 0.0114 nW (+292.4 %); A: 0.0196 / 0.0140 nW (+40.5 %) |||||
 
 ## clkbuf_8
@@ -62,7 +62,7 @@ column is the largest absolute difference over all 49 points.
 | cell_fall (ns) | +4.4 % | +2.0 % | +8.9 % | 0.1909 / 0.1833 (+4.1 %) | 0.8412 / 0.8206 (+2.5 %) |
 | rise_transition (ns) | +11.1 % | +1.6 % | +38.7 % | 0.0617 / 0.0551 (+12.0 %) | 1.5380 / 1.5098 (+1.9 %) |
 | fall_transition (ns) | +12.8 % | +1.7 % | +49.9 % | 0.0497 / 0.0427 (+16.4 %) | 0.9046 / 0.8862 (+2.1 %) |
-| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0868 / 0.0814 pJ (+6.6 %); load 0.0213 pF: 0.0910 / 0.0874 pJ (+4.1 %); load 0.9091 pF: 0.0972 / 0.0767 pJ (+26.7 %) ||||
+| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0868 / 0.0814 pJ (+6.6 %); load 0.0213 pF: 0.0905 / 0.0874 pJ (+3.5 %); load 0.9091 pF: 0.0973 / 0.0767 pJ (+27.0 %) ||||
 | input capacitance A (pF) | ours 0.00428 (rise 0.00429, fall 0.00426) / kit 0.00392 (rise 0.00416, fall 0.00368): +9.2 % |||||
 | leakage | !A: 0.0218 / 0.0069 nW (+217.4 %); A: 0.0059 / 0.0075 nW (-22.0 %) |||||
 
@@ -114,9 +114,9 @@ in the generated tables.
    equivalent) lies between VPWR alone and VPWR + VPB; we count every supply, wells
    included.  These are femtowatt-to-picowatt figures, of no weight in a design.
 
-5. **Internal energy at the largest load (ours +17 to +45 %).**  The internal energy is the
+5. **Internal energy at the largest load (ours +17 to +49 %).**  The internal energy is the
    supply energy minus C V^2; at 5 pF that is 0.23 pJ left of 16.4 pJ drawn.  The
-   differences (0.07 pJ buf_16, 0.02 pJ clkbuf_8, 0.008 pJ buf_4) are 0.4-0.7 % of the
+   differences (0.08 pJ buf_16, 0.02 pJ clkbuf_8, 0.008 pJ buf_4) are 0.4-0.7 % of the
    total energy per cycle; at small and medium loads ours is within 2-10 % of the kit.
 
 Bench: 3 cells x 49 arc points + input capacitance + leakage states at tt; `make char-validate` re-runs them when the netlists or the bench change.
