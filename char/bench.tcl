@@ -103,7 +103,9 @@ proc char::settle_time {p} {
     # where it makes a 1.5 ns edge)
     set k [expr {([dict exists $d settle_ns_per_pf] ? [dict get $d settle_ns_per_pf] : 8.0 / $cmax) \
         * [dict get $::char::corner_slow [dict get $p corner]]}]
-    set t [expr {(max(0.5, 3.0 * $trf) + $k * $load) * [dict get $p settle]}]
+    # the floor: 0.5 ns, or the description's settle_floor (ns) for a slow cell (an RC stage)
+    set floor [expr {[dict exists $d settle_floor] ? [dict get $d settle_floor] : 0.5}]
+    set t [expr {(max($floor, 3.0 * $trf) + $k * $load) * [dict get $p settle]}]
     return [expr {$t * 1e-9}]
 }
 
@@ -116,13 +118,15 @@ proc char::deck_header {cell corner kind {net ""}} {
     set vdd [corner $corner vdd]
     set L {}
     lappend L "* uxpadrow char bench: $cell $corner ($kind)"
-    set m [models $corner [expr {[dict exists $d models] && [dict get $d models] eq "full"}]]
+    set m [models $corner [expr {[dict exists $d models] ? [dict get $d models] : ""}]]
     if {[lindex $m 0] eq "lib"} {
         lappend L ".lib \"[lindex $m 1]\" [lindex $m 2]"
     } else {
         lappend L ".include \"[lindex $m 1]\""
     }
-    lappend L ".include \"$net\""
+    lassign [sim_netlist $net] snet extra
+    if {$extra ne ""} { lappend L ".include \"$extra\"" }
+    lappend L ".include \"$snet\""
     lappend L ".temp [corner $corner temp]"
     if {$kind eq "op"} {
         lappend L ".option gmin=1e-15"
@@ -140,7 +144,7 @@ proc char::deck_header {cell corner kind {net ""}} {
             lappend L "v_$port [node $port] 0 dc $v"
         } elseif {[dict exists $d pins $port]} {
             set dir [dict get $d pins $port dir]
-            if {$dir eq "input"} {
+            if {$port in [stim_pins $d]} {
                 lappend L "v_$port [node $port] 0 pulse(0 0 1 1p 1p 1 2)"
             } else {
                 lappend L "vs_$port [node $port] [node $port]_l dc 0"
@@ -176,7 +180,14 @@ proc char::point_tran {p idx} {
     set t1s $td
     set t1e [expr {$td + $trf + $tset}]
     set tstop [expr {$t1e + $trf + $tset}]
-    set tmax [expr {min(20e-12, max(0.5e-12, $trf / 10.0))}]
+    # maximum time step: a tenth of the input ramp (at most 20 ps), or the description's
+    # 'tstep' (ns) for a cell whose own edges are nanoseconds long (esdsec)
+    # The step also bounds how finely the 20-80 % and 50 % crossings are resolved: with
+    # 20 ps at a 0.12 ns input into 17 fF, hd buf_4's output transitions came out 2-6 %
+    # (trapezoidal) and 5-8 % (gear) above the converged value (0.2 ps step); 2 ps plus
+    # 10 ps per pF of load keeps them within 0.1-0.5 % at the same run time.
+    set tmax [expr {[dict exists $d tstep] ? [dict get $d tstep] * 1e-9 : \
+        max(0.5e-12, min(20e-12, $trf / 10.0, 2e-12 + 10e-12 * [dict get $p load]))}]
     set C {}
     lappend C "* point $idx: [dict get $p id]"
     # inputs: the switching pin pulses, the others sit at their side value
@@ -184,7 +195,7 @@ proc char::point_tran {p idx} {
     if {$type eq "tri"} { dict set side dummy 0; dict unset side dummy }
     set first_rise 1
     if {$type eq "tri"} { set first_rise [dict get $p en] }
-    foreach q [pins_dir $d input] {
+    foreach q [stim_pins $d] {
         if {$q eq $pin} {
             set v1 [expr {$first_rise ? 0 : $vdd}]; set v2 [expr {$first_rise ? $vdd : 0}]
             set pulse "alter @v_$q\[pulse\] = \[ $v1 $v2 [num $td] [num $trf] [num $trf] [num $tset] 1 \]"
@@ -195,7 +206,7 @@ proc char::point_tran {p idx} {
         }
     }
     set out [expr {[dict exists $p out] ? [dict get $p out] : ""}]
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach o [load_pins $d] {
         set c [expr {$o eq $out ? $load : 1e-18}]
         if {$type eq "cap"} { set c [expr {[dict get $p load] * 1e-12}] }
         if {$c <= 0} { set c 1e-18 }
@@ -241,18 +252,22 @@ proc char::point_tran {p idx} {
     dict for {s ty} [dict get $d supplies] {
         if {$ty in {primary_power nwell backup_power internal_power}} { lappend pw $s }
     }
+    # the static currents are sampled one maximum time step before the window's end: the
+    # next edge starts at the end, and a sample written with 6 digits can land just after
+    # it and read the edge's displacement current
     foreach w {1 2} ws [list $t1s $t1e] we [list $t1e $tstop] {
         set k 0
+        set wl [expr {$we - $tmax}]
         foreach s $pw {
             lappend C "meas tran e${w}_$k integ i(v_$s) from=[num $ws] to=[num $we]"
-            lappend C "meas tran l${w}_$k find i(v_$s) at=[num $we]"
+            lappend C "meas tran l${w}_$k find i(v_$s) at=[num $wl]"
             lappend m e${w}_$k l${w}_$k
             incr k
         }
         lappend C "meas tran q$w integ i(v_$pin) from=[num $ws] to=[num $we]"
-        lappend C "meas tran ql$w find i(v_$pin) at=[num $we]"
+        lappend C "meas tran ql$w find i(v_$pin) at=[num $wl]"
         lappend m q$w ql$w
-        foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+        foreach o [load_pins $d] {
             lappend C "meas tran ve${w}_$o find v([node $o]) at=[num $we]"
             lappend m ve${w}_$o
         }
@@ -291,11 +306,23 @@ proc char::point_tran {p idx} {
         lappend C "meas tran d1 trig v($ni) val=$h td=[num $t1s] $e1=1 targ v($no) val=$h td=[num $t1s] $oe=1"
         lappend C "meas tran s1 trig v($no) val=$a2 td=[num $t1s] $oe=1 targ v($no) val=$b2 td=[num $t1s] $oe=1"
         lappend C "meas tran t1 trig v($no) val=$a1 td=[num $t1s] $oe=1 targ v($no) val=$b1 td=[num $t1s] $oe=1"
-        # disable: the driver's output current falls to half its value before the edge
-        lappend C "meas tran is0 find i(vs_$out) at=[num $t1e]"
+        # disable: the output stage's channel current (BSIM4 id of every transistor on
+        # the output net, saved before the tran) falls to half its value before the edge.
+        # Not the pin current: a pad driver's own pin capacitance (30 fF) keeps taking
+        # the pull's current for ns after the stage is off.
+        set net [expr {[dict exists $p netlist] ? [dict get $p netlist] : [netlist $cell]}]
+        set ids [lmap x [stage_devices $net $out] {string cat "@m.x1.[lindex $x 0].m[lindex $x 1]\[id\]"}]
+        set ti [lsearch -glob $C "tran *"]
+        set C [linsert $C $ti "save all [join $ids { }]"]
+        lappend C "let idrv = [join [lmap v $ids {string cat "abs(" $v ")"}] +]"
+        lappend C "meas tran is0 find idrv at=[num [expr {$t1e - $tmax}]]"
         lappend C "let ih = is0 / 2"
-        lappend C "meas tran d2 trig v($ni) val=$h td=[num $t1e] $e2=1 targ i(vs_$out) val=\$&ih td=[num $t1e] cross=1"
-        lappend m d1 s1 t1 is0 d2
+        lappend C "meas tran d2 trig v($ni) val=$h td=[num $t1e] $e2=1 targ idrv val=\$&ih td=[num $t1e] cross=1"
+        # how fast it lets go: that current from 80 % to 20 % of its value (the slew a
+        # disable arc gives STA; the pin floats afterwards)
+        lappend C "let i8 = is0 * 0.8" "let i2 = is0 * 0.2"
+        lappend C "meas tran x2 trig idrv val=\$&i8 td=[num $t1e] cross=1 targ idrv val=\$&i2 td=[num $t1e] cross=1"
+        lappend m d1 s1 t1 is0 d2 x2
     }
     set echo "echo \"R $idx"
     foreach v $m { append echo " $v \$&$v" }
@@ -314,12 +341,12 @@ proc char::point_op {p idx} {
     set vdd [corner [dict get $p corner] vdd]
     set st [dict get $p state]
     set C [list "* point $idx: [dict get $p id]"]
-    foreach q [pins_dir $d input] {
+    foreach q [stim_pins $d] {
         if {![dict exists $st $q]} { error "[dict get $p id]: state has no value for $q" }
         set v [expr {[dict get $st $q] ? $vdd : 0}]
         lappend C "alter @v_$q\[pulse\] = \[ $v $v 1 1p 1p 1 2 \]"
     }
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach o [load_pins $d] {
         if {[pin_attr $d $o three_state] ne ""} {
             if {[dict exists $p pull]} {
                 # a weak pull (1 Mohm) to show whether the output is driven or Z
@@ -332,13 +359,36 @@ proc char::point_op {p idx} {
     lappend C "op"
     set m {}
     dict for {s ty} [dict get $d supplies] { lappend C "let i_$s = i(v_$s)"; lappend m i_$s }
-    foreach q [pins_dir $d input] { lappend C "let i_$q = i(v_$q)"; lappend m i_$q }
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] { lappend C "let v_$o = v([node $o])"; lappend m v_$o }
+    foreach q [stim_pins $d] { lappend C "let i_$q = i(v_$q)"; lappend m i_$q }
+    foreach o [load_pins $d] { lappend C "let v_$o = v([node $o])"; lappend m v_$o }
     set echo "echo \"R $idx"
     foreach v $m { append echo " $v \$&$v" }
     append echo "\""
     lappend C $echo "destroy all"
     return [dict create lines $C]
+}
+
+# The transistors of a netlist's subcircuit with drain or source on net out (its
+# R+C pieces out.tN included): {instance model} pairs, lower case as ngspice names them
+proc char::stage_devices {net out} {
+    variable _stage
+    if {[info exists _stage($net,$out)]} { return $_stage($net,$out) }
+    set fh [open $net]; set t [read $fh]; close $fh
+    set r {}
+    foreach l [split $t \n] {
+        set w [regexp -inline -all {\S+} $l]
+        if {![string match {[Xx]*} [lindex $w 0]] || ![regexp {(sky130_fd_pr__[np]fet\S*)} $l -> model]} continue
+        foreach i {1 3} {
+            set n [lindex $w $i]
+            if {$n eq $out || [string match $out.* $n]} {
+                lappend r [list [string tolower [lindex $w 0]] [string tolower $model]]
+                break
+            }
+        }
+    }
+    if {![llength $r]} { error "stage_devices: no transistor on $out in $net" }
+    set _stage($net,$out) $r
+    return $r
 }
 
 # ---- turning raw measures into results -----------------------------------------
@@ -367,6 +417,9 @@ proc char::derive {p raw meta} {
         if {$type in {arc tri} && [regexp {^[dst][12]$} $k] && [unsettled $p $raw]} {
             return [dict create settled 0]
         }
+        # a released output whose current had not fallen to 20 % by the end of the
+        # disable window (its own capacitance against the pull): a longer window
+        if {$type eq "tri" && $k eq "x2"} { return [dict create settled 0] }
         error "[dict get $p id]: measure $k failed ($v)"
     }
     if {$type eq "leak"} {
@@ -376,12 +429,18 @@ proc char::derive {p raw meta} {
             set v [expr {$ty in {primary_power nwell backup_power internal_power} ? $vdd : 0}]
             set pw [expr {$pw - $v * [dict get $raw i_$s]}]
         }
-        foreach q [pins_dir $d input] {
+        foreach q [stim_pins $d] {
             set v [expr {[dict get $p state $q] ? $vdd : 0}]
             set pw [expr {$pw - $v * [dict get $raw i_$q]}]
         }
         dict set r leakage [expr {$pw * 1e9}]
-        foreach o [concat [pins_dir $d output] [pins_dir $d inout]] { dict set r v_$o [dict get $raw v_$o] }
+        # the operating point's resolution: every DC path ends in a source, so the source
+        # currents sum to zero but for round-off (A); a leakage below VDD x this is noise
+        set kcl 0.0
+        dict for {s ty} [dict get $d supplies] { set kcl [expr {$kcl + [dict get $raw i_$s]}] }
+        foreach q [stim_pins $d] { set kcl [expr {$kcl + [dict get $raw i_$q]}] }
+        dict set r kcl $kcl
+        foreach o [load_pins $d] { dict set r v_$o [dict get $raw v_$o] }
         return $r
     }
     lassign [dict get $meta window] t1s t1e tstop
@@ -389,7 +448,7 @@ proc char::derive {p raw meta} {
     set first_rise [expr {$type eq "tri" ? [dict get $p en] : 1}]
     # settled: every output within 2 % (5 % through a pull resistor) of a rail at the end of each window
     set settled 1
-    foreach o [concat [pins_dir $d output] [pins_dir $d inout]] {
+    foreach o [load_pins $d] {
         set tol [expr {([pin_attr $d $o three_state] ne "" ? 0.05 : 0.02) * $vdd}]
         foreach w {1 2} {
             set v [dict get $raw ve${w}_$o]
@@ -461,14 +520,18 @@ proc char::derive {p raw meta} {
         dict set r etotal_rise $E($w_or)
         dict set r etotal_fall $E($w_of)
         # internal energy (pJ): the rising output edge draws C x VDD x (its swing) for
-        # the load from the supply (C V^2 once settled)
-        dict set r energy_rise [expr {$E($w_or) - $dq($w_or)}]
-        dict set r energy_fall [expr {$E($w_of) - $dq($w_of)}]
+        # the load from the supply (C V^2 once settled); a passive cell (description
+        # 'passive 1': the load charges from the input pin through the cell, not from a
+        # supply) keeps the supply energy as it is
+        set passive [expr {[dict exists $d passive] && [dict get $d passive]}]
+        dict set r energy_rise [expr {$E($w_or) - ($passive ? 0.0 : $dq($w_or))}]
+        dict set r energy_fall [expr {$E($w_of) - ($passive ? 0.0 : $dq($w_of))}]
     } elseif {$type eq "tri"} {
         dict set r enable_delay [expr {[dict get $raw d1] * 1e9}]
         dict set r enable_tran [expr {[dict get $raw s1] * 1e9}]
         dict set r enable_tran1090 [expr {[dict get $raw t1] * 1e9}]
         dict set r disable_delay [expr {[dict get $raw d2] * 1e9}]
+        dict set r disable_tran [expr {[dict get $raw x2] * 1e9}]
         dict set r etotal_enable $E(1)
         dict set r etotal_disable $E(2)
         set data [dict get $p data]

@@ -26,8 +26,8 @@ module uxpadrow__ebuf_16 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> Z) = (0.20443, 0.34795);
-        (OE => Z) = (0.21464, 0.45296, 0.20818, 0.21464, 0.14775, 0.45296);
+        (A +=> Z) = (0.20474, 0.34853);
+        (OE => Z) = (0.21478, 0.45331, 0.14074, 0.21478, 0.051592, 0.45331);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -26,8 +26,8 @@ module uxpadrow__ebuf_8 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> Z) = (0.22555, 0.31892);
-        (OE => Z) = (0.23592, 0.42371, 0.18951, 0.23592, 0.10252, 0.42371);
+        (A +=> Z) = (0.22578, 0.31953);
+        (OE => Z) = (0.23601, 0.42406, 0.15305, 0.23601, 0.054899, 0.42406);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

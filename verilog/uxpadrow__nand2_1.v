@@ -24,8 +24,8 @@ module uxpadrow__nand2_1 (
     // path delays: used by Icarus (-gspecify); not supported by Verilator (SPECIFYIGN)
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.10576, 0.058002);
-        (B -=> Y) = (0.1264, 0.064937);
+        (A -=> Y) = (0.10606, 0.058378);
+        (B -=> Y) = (0.12685, 0.06505);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

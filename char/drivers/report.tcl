@@ -282,3 +282,7 @@ p "VGND, within one rail and the output bar. The peak stage currents above last 
 p "(the kit gives no peak/RMS figure in its tech LEF)."
 set fh [open $out w]; puts $fh [join $M \n]; close $fh
 puts "drivers-report: $out written"
+# the figures, for the drivers' datasheet pages (char/datasheet_more.tcl ds_driver)
+set fh [open [file join $char::B char drivers report.dict] w]
+puts $fh [dict create R $R CB $CB ZL $ZL twin $TWIN loads $LOADS]
+close $fh

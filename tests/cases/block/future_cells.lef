@@ -1,44 +1,7 @@
 # Fixture for tests of flow/roles.tcl: macro headers (pins only, no geometry) of
-# cells other branches add (issues 3, 4, 5), so the block's role binding and the
-# tri-state mapping run before those cells land.  Not a library view.
-MACRO uxpadrow__drv_4
-  CLASS CORE ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-  END A
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-  END X
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-  END VGND
-END uxpadrow__drv_4
-MACRO uxpadrow__drv_16
-  CLASS CORE ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-  END A
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-  END X
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-  END VGND
-END uxpadrow__drv_16
+# further cells, one more per role than the library has (a second slew-limited
+# driver, receivers, an ESD stage, keepers, a clamp), so the block's role binding
+# shows it takes a new cell without an edit to the RTL.  Not a library view.
 MACRO uxpadrow__drv_slew_4
   CLASS CORE ;
   PIN A
@@ -58,52 +21,6 @@ MACRO uxpadrow__drv_slew_4
     USE GROUND ;
   END VGND
 END uxpadrow__drv_slew_4
-MACRO uxpadrow__ebuf_8
-  CLASS CORE ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-  END A
-  PIN OE
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-  END OE
-  PIN Z
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-  END Z
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-  END VGND
-END uxpadrow__ebuf_8
-MACRO uxpadrow__ebuf_16
-  CLASS CORE ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-  END A
-  PIN OE
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-  END OE
-  PIN Z
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-  END Z
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-  END VGND
-END uxpadrow__ebuf_16
 MACRO uxpadrow__rx_schmitt_1
   CLASS CORE ;
   PIN A

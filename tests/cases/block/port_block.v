@@ -29,7 +29,7 @@ module port_block (
     input  [7:0] oe,
     input        goe,
     input        ie,
-    input  [3:0] sout,
+    input  [5:0] sout,
     output [7:0] din,
     output [1:0] rev,
 `ifdef UXP_HAVE_TS
@@ -39,7 +39,7 @@ module port_block (
     output [7:0] pad_oe,
     input  [7:0] pad_i,
 `endif
-    output [3:0] spad
+    output [5:0] spad
 );
     // the global OE fans out to eight bits through two inverter stages
     // (structural: synthesis would fold them away); bits 0..3 take the
@@ -79,7 +79,7 @@ module port_block (
     end endgenerate
 
     genvar j;
-    generate for (j = 0; j < 4; j = j + 1) begin : so
+    generate for (j = 0; j < 6; j = j + 1) begin : so
         uxp_obuf #(.SEL(j)) u_drv (.A(sout[j]), .Z(spad[j]));
     end endgenerate
 endmodule

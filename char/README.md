@@ -20,7 +20,7 @@ Everything here is tclsh 8.6 + Magic + ngspice.  Build products go to `$B/char/`
 | `resim.tcl` | test: one arc per cell re-simulated between table indices vs the Liberty interpolation |
 | `validate.tcl`, `validation_notes.md`, `extract_conly.tcl` | hd validation report (docs/reports/char-validation.md) |
 | `compare.tcl` | our cells beside hd twins on the same bench (docs/reports/compare.md) |
-| `datasheet.tcl`, `layout_png.py` | datasheets (docs/datasheets/*.md; pictures in build/datasheets) |
+| `datasheet.tcl`, `datasheet_more.tcl`, `layout_png.py` | datasheets (docs/datasheets/*.md; pictures in build/datasheets); `datasheet_more.tcl`: the hysteresis, keeper and ESD sections |
 
 ## Make targets (mk/char.mk)
 
@@ -31,7 +31,7 @@ Everything here is tclsh 8.6 + Magic + ngspice.  Build products go to `$B/char/`
 | `make char-ext` | R+C netlists of every described cell (a prerequisite of `make test`) |
 | `make char-validate` | docs/reports/char-validation.md (hd buf_4, buf_16, clkbuf_8 vs the kit's tt Liberty) |
 | `make compare` | docs/reports/compare.md (our cells beside hd twins, three corners) |
-| `make datasheets` | docs/datasheets/*.md; pictures into build/datasheets (no PDF: no converter on the machine) |
+| `make datasheets` | docs/datasheets/*.md; pictures into build/datasheets (no PDF: no converter on the machine); runs `make compare` and the benches the pages read: char/input/hyst.sh (cells with `datasheet hyst`), char/input/keeper.tcl (kind keeper), checks/esd/run.sh clamp at tt 25 / ss 125 / ff -40 (kind esd) |
 
 A new cell: add `cells/<short>/char.tcl`, run `make char` (and `make datasheets`), commit
 lib/, verilog/ and docs/datasheets/.  Whoever changes char/bench.tcl, char/char.tcl or
@@ -59,7 +59,11 @@ half a minute on 8 cores).
 ## Tests (tests/lists/60-char.sh)
 
 `char-equal`, `char-sta-<corner>` (3), `char-yosys-<corner>` (3), `char-openroad`, `char-verilog-lint`,
-`char-func-tt-ss`, `char-resim` (all three corners, tolerance 10 %), and planted faults:
+`char-func-tt-ss`, `char-resim` (all three corners, tolerance 10 %), and planted faults.
+`char-sta-*` also times the pad path pad -> ggnmos/esdsec -> schmitt_2 and fails without a
+path through esdsec's PAD -> CORE arc.  `char-func-tt-ss` compares every cell with outputs;
+a cell with signal pins and no output (ggnmos) must name, in its description's `tests`, the
+tests that check it instead, each a passing test of tests/lists.  Planted faults:
 a tt Liberty copy with inv_2's cell_rise[4][4] halved (caught by `char-equal` and by
 `char-resim`), a nand2_1 model turned into an AND (caught by `char-func-tt-ss`).
 
@@ -107,13 +111,28 @@ A Tcl script whose result is a dict.  Example (a tri-state driver):
 | `dont_use` | 1: synthesis must not pick the cell |
 | `rpull` | ohm: the pull of the cell's `tri` points (default 100 kohm; a pad driver's own pin capacitance would hold that pull for ns after it lets go) |
 | `settle_ns_per_pf` | bench settle time per pF at tt (default 8 / max_capacitance: a cell that makes a 1.5 ns edge at its max_capacitance; pad drivers state their own) |
-| `models` | `full`: load the kit's legacy includes too (the fixed-width resistor models, e.g. res_high_po_1p41) |
 | `supplies` | dict port -> pg_type (default `VPWR primary_power VGND primary_ground VPB nwell VNB pwell`); power-type ports sit at VDD, the others at 0 |
+| pin `drive` | 1 on an `inout` pin: the bench drives it with a source like an input (its capacitance and the leakage per its state are measured; Liberty `capacitance` on the inout pin).  For pad pins with no logic behind them (ggnmos) |
+| `models` | default: the kit's continuous models only; `full`: the whole sky130.lib.spice section; or a list of extra files relative to libs.tech/combined added after the continuous models (esdsec: `rescap/sky130_fd_pr__model__res.model.spice`, the res_xhigh_po_0p35 wrapper; same results as `full`, a quarter of the load time) |
+| `tstep` | ns: maximum time step of the cell's transients, instead of a tenth of the input ramp (at most 20 ps); for cells whose own edges take nanoseconds (esdsec: 0.02) |
+| `settle_floor` | ns: floor of the settle time after each edge (default 0.5); for slow RC cells (esdsec: 10) |
+| `passive` | 1: the output's load charges from the input through the cell, not from a supply; internal energy is then the supply energy as measured (no C V^2 taken off) |
+| `tests` | for a cell with signal pins but no output to compare with Verilog: the names of the `make test` tests that check it instead (char/funccheck.tcl fails if one is not a passing test of tests/lists) |
+| `datasheet` | extra datasheet sections: `hyst` (hysteresis table and transfer curves, from char/input/hyst.sh); `driver` (delay, transition, energy at 0.05 / 0.5 / 2 pF beside the hd twin, the output stage's crowbar beside hd buf_16's, a tri-state's pin leakage: from `make drivers-report`) |
+| `plot_load` | pF: the load of the datasheet's edge plot (default max_capacitance) |
+| `ds_loads` | two loads (pF) of the datasheet's key-number table (default 0.01 0.05) |
 
 Arcs are derived from the functions (`char::arcs CELL`): for each input of a function, the
 first side vector (binary order) that makes the output follow it, with its sense; for each
 pin of a `three_state` expression, one enable/disable arc per output value (data 0, data 1).
 Every port of the extracted subcircuit must be a pin or a supply in the description.
+
+A netlist that holds kit diodes (sky130_fd_pr__diode_*) is simulated through
+`checks/esd/models.sh`: diode area/perim rescaled from Magic's internal units, and the ESD
+benches' copies of pd2nw/pw2nd (rs = 0, linear sidewall capacitance) instead of the kit's
+cards, whose 1e-10 ohm rs stalls transients (a single 40 ns transient of esdsec took 7 min
+and 577k time points with the kit's cards).  The copies are checked against the kit's
+cards by the esd-models tests (docs/reports/esd.md); `models.sh` is part of the cache key.
 
 ## 3. Run points: `char::run`
 
@@ -129,9 +148,9 @@ default `$B/char/ext/CELL.spice`).
 | type | keys | results |
 |---|---|---|
 | `arc` | `pin out slew load` (ns, pF); `side sense` derived if absent | `delay_rise delay_fall` (50-50, by output edge), `tran_rise tran_fall` (20-80), `tran1090_rise tran1090_fall`, `energy_rise energy_fall` (internal, pJ), `etotal_rise etotal_fall` (supply energy, pJ), `cin_rise cin_fall` (pF, of `pin`), `settled` |
-| `tri` | `pin` (the enable), `out data slew load`; `side en` derived; `rpull` (default 100 kohm) | `enable_delay enable_tran enable_tran1090 disable_delay energy_enable energy_disable etotal_enable etotal_disable cin_rise cin_fall` |
+| `tri` | `pin` (the enable), `out data slew load`; `side en` derived; `rpull` (default 100 kohm) | `enable_delay enable_tran enable_tran1090 disable_delay disable_tran energy_enable energy_disable etotal_enable etotal_disable cin_rise cin_fall` |
 | `cap` | `pin slew side`, `load` on every output (default 0) | `cin_rise cin_fall` |
-| `leak` | `state` (dict pin -> 0/1 for every input) | `leakage` (nW, from every source), `v_<out>` (V) for each output |
+| `leak` | `state` (dict pin -> 0/1 for every input and driven pin) | `leakage` (nW, from every source), `v_<out>` (V) for each output, `kcl` (A: the sum of all source currents, zero but for the operating point's round-off: the resolution of `leakage` is about VDD x |kcl|) |
 
 Definitions (what the bench measures):
 
@@ -148,20 +167,29 @@ Definitions (what the bench measures):
   That static current comes from an operating point at that input state, solved in the
   same deck before the transient: the current at the window's end is not static at pad
   loads (a 5 pF load within 2 % of the rail still draws 50 uA, and the drain junctions
-  still move; taken for leakage, that tail turned drv_16's internal energy negative).
+  still move; taken for leakage, that tail turned drv_16's internal energy negative), and
+  a sample at the end itself could also land just past the next edge's start (times are
+  written with 6 digits) and read its displacement current (many internal-power entries
+  of the logic cells, e.g. inv_2's fall_power, had come out negative from that).  The
+  input pin's static current is sampled one maximum time step before the window's end.
   Internal energy: the window's supply energy minus what VPWR gave the load in it,
   C_load x VDD x the output's rise within the window (from its lowest point to the end
   for a rising edge; from the start to its highest point for a falling edge, where the
-  previous rise may still be finishing).  Once settled this is C_load x VDD^2 on the
-  rising edge and 0 on the falling one, so per full cycle internal_rise + internal_fall =
-  total - C V^2, the same sum as the kit's split (which subtracts C V^2 / 2 from each).
+  previous rise may still be finishing); a `passive` cell keeps the supply energy as it
+  is.  Once settled this is C_load x VDD^2 on the rising edge and 0 on the falling one, so
+  per full cycle internal_rise + internal_fall = total - C V^2, the same sum as the kit's
+  split (which subtracts C V^2 / 2 from each).
 - Input capacitance: charge the input source delivers over the edge window (static input
   current subtracted) / VDD, for the rising and the falling edge.
 - Tri-state (`tri`): first edge enables the output (from Z, the load held at the opposite
   rail by `rpull`), second edge disables it.  Enable delay: enable pin 50 % to output 50 %.
-  Disable delay: enable pin 50 % until the driver's output current (through a 0 V sense
-  source between the pin and the load) falls to half its static value (current into `rpull`),
-  i.e. the driver has let go; independent of the load's RC.
+  Disable delay: enable pin 50 % until the output stage's channel current (the BSIM4 `id`
+  of every transistor on the output net, summed) falls to half its static value (what the
+  stage drives into `rpull`), i.e. the driver has let go; independent of the load's RC and
+  of the cell's own pin capacitance (the pin current, used before, stayed up for ns on a pad
+  driver's 30 fF while `rpull` charged it).  Disable transition (the disable arc's
+  rise/fall_transition, which STA needs as the pin's slew): the time that current takes from
+  80 % to 20 % of its static value.
 - Leakage: operating point with gmin 1e-15 (no rshunt: 1e14 ohm per node added up to
   0.01 nW on the R+C netlists' many nodes, as much as the leakage itself), power = sum
   over sources of -V x I (supplies, VPB/VNB included, and inputs held high).  `pull` 0/1 on a
@@ -177,6 +205,35 @@ A failed measure is an error naming the point and the log; nothing is filled in.
     tclsh char/bench.tcl cell inv_4 corner tt type arc pin A out Y slew 0.05 load 0.1
     tclsh char/bench.tcl cell sky130_fd_sc_hd__ebufn_4 corner ss type tri pin TE_B out Z data 1 slew 0.1 load 0.05
     tclsh char/bench.tcl cell nand2_1 corner ff type leak state {A 1 B 0}
+
+## ESD cells (kind esd)
+
+- `uxpadrow__esdsec` (PAD - R1 about 88 kohm - CORE; diodes CORE-VPWR, CORE-VGND):
+  described as it is used, between a pad and a receiver: PAD `input`, CORE `output` with
+  `function : "(PAD)"` and a measured PAD -> CORE `combinational` arc (tables over input slew x
+  CORE load 0.5 ... 20 fF, a receiver's input; `max_capacitance` 0.02 pF).  A library user
+  then gets the pad path timed through the stage (1.0-2.6 ns over the tables: R1 charging the diodes
+  and the load) and the receiver sees a realistic slew; with PAD/CORE as inout and no
+  function, STA would cut the path at the cell and start CORE unclocked.  CORE's transition
+  is the RC's (2-5 ns), so its `max_transition` is 10 ns (1.5 ns would flag every use).
+  `dont_use`/`dont_touch`: synthesis must never pick it as a buffer (it is a resistor, it
+  cannot drive).  It is `passive` (CORE's load charges from PAD): internal power is the
+  VPWR energy as measured (the diode charge exchanged with VPWR, about +-0.015 pJ per edge).
+  PAD's `capacitance` is the settled charge / VDD with CORE at the smallest table load
+  (R1 and the diodes behind it included, about 18-21 fF): a load on CORE adds to what the pad's
+  driver charges, through R1, which STA does not model.  No VPB/VNB (wells tied in the cell).
+  Verilog: `buf (CORE, PAD)` with the specify delay of the arc.
+- `uxpadrow__ggnmos`: PAD `inout` with `drive 1`, no function, no timing: pin capacitance
+  (drain junctions, about 20 fF) and leakage with PAD low and high.  Verilog: an inout port
+  and nothing else.  Its clamping is checked by the ESD benches (`tests` in its description).
+- Leakage resolution: every leak point records `kcl`, the sum of all source currents (zero
+  but for the operating point's round-off).  On esdsec's R+C netlist it is about 3.5e-14 A
+  (the same with gmin 1e-12 ... 1e-18 and tighter tolerances, slightly different with KLU:
+  round-off on the low-ohm R network), so VDD x kcl is about 6e-5 nW; on ggnmos up to 8e-15 A,
+  on inv_2 1e-17 A.  esdsec's leakage at tt and ff is below it (the current through R1
+  into PAD at tt, PAD low, is 6.9e-15 A): the Liberty carries the bench value as measured
+  (about -5e-5 nW: noise, negative), the datasheet marks it "below resolution".  At ss 125 C
+  it is real (0.7-1.0 nW, as in docs/reports/esd.md).
 
 ## Comparing with the kit
 

@@ -6,8 +6,8 @@
 
 | pin | direction | function | capacitance tt (fF, rise / fall) | max_capacitance (pF) |
 |---|---|---|---|---|
-| A | input |  | 4.11 / 4.08 |  |
-| B | input |  | 3.89 / 3.81 |  |
+| A | input |  | 4.09 / 4.09 |  |
+| B | input |  | 3.89 / 3.82 |  |
 | Y | output | !(A&B) |  | 0.15 |
 
 Supplies: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
@@ -24,12 +24,12 @@ Beside it: sky130_fd_sc_hd__nand2_1 on the same bench (make compare).
 
 | corner | cell | delay @10 fF | transition @10 fF | delay @50 fF | Cin (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | **nand2_1** | 132 / 77 | 128 / 63 | 370 / 187 | 4.09 | 0.2525 |
-| | hd nand2_1 | 151 / 112 | 138 / 98 | 466 / 338 | 2.72 | 0.0015 |
-| ss_125C_1v60 | **nand2_1** | 155 / 108 | 157 / 91 | 445 / 283 | 4.04 | 4.2626 |
-| | hd nand2_1 | 187 / 168 | 181 / 161 | 600 / 549 | 2.67 | 0.0249 |
-| ff_n40C_1v95 | **nand2_1** | 119 / 58 | 116 / 53 | 337 / 140 | 4.15 | 0.0568 |
-| | hd nand2_1 | 133 / 82 | 123 / 72 | 414 / 234 | 2.74 | 0.0047 |
+| tt_025C_1v80 | **nand2_1** | 132 / 77 | 127 / 62 | 371 / 187 | 4.09 | 0.2525 |
+| | hd nand2_1 | 151 / 112 | 138 / 97 | 466 / 338 | 2.71 | 0.0015 |
+| ss_125C_1v60 | **nand2_1** | 155 / 108 | 156 / 90 | 446 / 283 | 4.04 | 4.2626 |
+| | hd nand2_1 | 188 / 168 | 181 / 161 | 600 / 549 | 2.68 | 0.0249 |
+| ff_n40C_1v95 | **nand2_1** | 119 / 58 | 115 / 51 | 337 / 140 | 4.16 | 0.0568 |
+| | hd nand2_1 | 133 / 83 | 122 / 71 | 414 / 235 | 2.76 | 0.0047 |
 
 ## Edge into 0.15 pF (tt)
 

@@ -14,56 +14,56 @@ column is the largest absolute difference over all 49 points.
 
 | cell | quantity | mean | min | max | centre point | points beyond 15 % | max abs diff (ps) |
 |---|---|---|---|---|---|---|---|
-| buf_4 | cell_rise | +6.4 % | +1.0 % | +11.0 % | +5.4 % | 0 of 49 | 125.2 |
-| buf_4 | cell_fall | +10.7 % | +7.4 % | +15.2 % | +9.6 % | 1 of 49 | 107.4 |
-| buf_4 | rise_transition | +18.3 % | +8.7 % | +41.3 % | +20.7 % | 23 of 45 | 200.6 |
-| buf_4 | fall_transition | +18.7 % | +6.8 % | +52.4 % | +22.4 % | 22 of 47 | 79.6 |
+| buf_4 | cell_rise | +6.3 % | +1.0 % | +11.0 % | +5.2 % | 0 of 49 | 125.2 |
+| buf_4 | cell_fall | +10.7 % | +7.5 % | +15.1 % | +9.8 % | 1 of 49 | 107.3 |
+| buf_4 | rise_transition | +15.6 % | +7.1 % | +27.8 % | +17.9 % | 16 of 45 | 200.6 |
+| buf_4 | fall_transition | +15.0 % | +5.2 % | +29.8 % | +15.6 % | 16 of 47 | 79.5 |
 | buf_4 | input capacitance | +3.5 % | | | | | |
-| buf_16 | cell_rise | -3.8 % | -16.7 % | +80.1 % | -4.2 % | 13 of 46 | 577.3 |
-| buf_16 | cell_fall | -7.6 % | -17.3 % | -3.0 % | -4.8 % | 6 of 49 | 327.8 |
-| buf_16 | rise_transition | -4.5 % | -14.5 % | +20.6 % | -8.8 % | 4 of 49 | 727.9 |
-| buf_16 | fall_transition | -2.7 % | -18.0 % | +28.5 % | -2.3 % | 21 of 49 | 457.6 |
-| buf_16 | input capacitance | +4.0 % | | | | | |
-| clkbuf_8 | cell_rise | -0.2 % | -3.5 % | +1.3 % | +0.2 % | 0 of 49 | 13.7 |
-| clkbuf_8 | cell_fall | +4.4 % | +2.0 % | +8.9 % | +4.1 % | 0 of 49 | 34.5 |
-| clkbuf_8 | rise_transition | +11.1 % | +1.6 % | +38.7 % | +12.0 % | 15 of 49 | 39.3 |
-| clkbuf_8 | fall_transition | +12.8 % | +1.7 % | +49.9 % | +16.4 % | 18 of 49 | 27.4 |
+| buf_16 | cell_rise | -3.9 % | -16.7 % | +80.1 % | -4.6 % | 13 of 46 | 577.5 |
+| buf_16 | cell_fall | -7.6 % | -17.3 % | -3.0 % | -4.8 % | 6 of 49 | 327.7 |
+| buf_16 | rise_transition | -7.2 % | -14.5 % | +5.8 % | -10.3 % | 0 of 49 | 727.9 |
+| buf_16 | fall_transition | -5.1 % | -18.0 % | +12.0 % | -7.6 % | 18 of 49 | 457.6 |
+| buf_16 | input capacitance | +4.2 % | | | | | |
+| clkbuf_8 | cell_rise | -0.3 % | -3.5 % | +1.3 % | -0.0 % | 0 of 49 | 13.9 |
+| clkbuf_8 | cell_fall | +4.5 % | +2.0 % | +8.8 % | +4.1 % | 0 of 49 | 34.5 |
+| clkbuf_8 | rise_transition | +8.1 % | +1.2 % | +20.9 % | +9.0 % | 8 of 49 | 39.3 |
+| clkbuf_8 | fall_transition | +9.7 % | +0.0 % | +25.4 % | +9.6 % | 14 of 49 | 27.4 |
 | clkbuf_8 | input capacitance | +9.2 % | | | | | |
 
 ## buf_4
 
 | quantity | mean | min | max | at slew 0.1225 ns, load 0.0168 pF: ours / kit | at slew 0.1225 ns, max load: ours / kit |
 |---|---|---|---|---|---|
-| cell_rise (ns) | +6.4 % | +1.0 % | +11.0 % | 0.1594 / 0.1512 (+5.4 %) | 1.2864 / 1.1665 (+10.3 %) |
-| cell_fall (ns) | +10.7 % | +7.4 % | +15.2 % | 0.2013 / 0.1837 (+9.6 %) | 0.7175 / 0.6505 (+10.3 %) |
-| rise_transition (ns) | +18.3 % | +8.7 % | +41.3 % | 0.0717 / 0.0595 (+20.7 %) | 1.6981 / 1.5124 (+12.3 %) |
-| fall_transition (ns) | +18.7 % | +6.8 % | +52.4 % | 0.0511 / 0.0418 (+22.4 %) | 0.7130 / 0.6334 (+12.6 %) |
-| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0506 / 0.0461 pJ (+9.7 %); load 0.0168 pF: 0.0527 / 0.0497 pJ (+6.1 %); load 0.5612 pF: 0.0546 / 0.0465 pJ (+17.4 %) ||||
-| input capacitance A (pF) | ours 0.00248 (rise 0.00249, fall 0.00247) / kit 0.00240 (rise 0.00252, fall 0.00228): +3.5 % |||||
+| cell_rise (ns) | +6.3 % | +1.0 % | +11.0 % | 0.1591 / 0.1512 (+5.2 %) | 1.2866 / 1.1665 (+10.3 %) |
+| cell_fall (ns) | +10.7 % | +7.5 % | +15.1 % | 0.2017 / 0.1837 (+9.8 %) | 0.7175 / 0.6505 (+10.3 %) |
+| rise_transition (ns) | +15.6 % | +7.1 % | +27.8 % | 0.0701 / 0.0595 (+17.9 %) | 1.6981 / 1.5124 (+12.3 %) |
+| fall_transition (ns) | +15.0 % | +5.2 % | +29.8 % | 0.0483 / 0.0418 (+15.6 %) | 0.7129 / 0.6334 (+12.6 %) |
+| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0506 / 0.0461 pJ (+9.7 %); load 0.0168 pF: 0.0501 / 0.0497 pJ (+1.0 %); load 0.5612 pF: 0.0497 / 0.0465 pJ (+6.9 %) ||||
+| input capacitance A (pF) | ours 0.00248 (rise 0.00249, fall 0.00248) / kit 0.00240 (rise 0.00252, fall 0.00228): +3.5 % |||||
 | leakage | !A: 0.0111 / 0.0055 nW (+103.1 %); A: 0.0036 / 0.0042 nW (-13.9 %) |||||
 
 ## buf_16
 
 | quantity | mean | min | max | at slew 0.1225 ns, load 0.0500 pF: ours / kit | at slew 0.1225 ns, max load: ours / kit |
 |---|---|---|---|---|---|
-| cell_rise (ns) | -3.8 % | -16.7 % | +80.1 % | 0.1624 / 0.1696 (-4.2 %) | 2.9293 / 3.4935 (-16.1 %) |
-| cell_fall (ns) | -7.6 % | -17.3 % | -3.0 % | 0.2157 / 0.2267 (-4.8 %) | 1.5138 / 1.8105 (-16.4 %) |
-| rise_transition (ns) | -4.5 % | -14.5 % | +20.6 % | 0.0671 / 0.0735 (-8.8 %) | 4.2794 / 5.0073 (-14.5 %) |
-| fall_transition (ns) | -2.7 % | -18.0 % | +28.5 % | 0.0470 / 0.0481 (-2.3 %) | 2.0791 / 2.5356 (-18.0 %) |
-| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.2106 / 0.2030 pJ (+3.8 %); load 0.0500 pF: 0.2189 / 0.2143 pJ (+2.2 %); load 5.0000 pF: 0.2256 / 0.1553 pJ (+45.3 %) ||||
-| input capacitance A (pF) | ours 0.01418 (rise 0.01428, fall 0.01408) / kit 0.01364 (rise 0.01431, fall 0.01297): +4.0 % |||||
+| cell_rise (ns) | -3.9 % | -16.7 % | +80.1 % | 0.1619 / 0.1696 (-4.6 %) | 2.9291 / 3.4935 (-16.2 %) |
+| cell_fall (ns) | -7.6 % | -17.3 % | -3.0 % | 0.2157 / 0.2267 (-4.8 %) | 1.5133 / 1.8105 (-16.4 %) |
+| rise_transition (ns) | -7.2 % | -14.5 % | +5.8 % | 0.0659 / 0.0735 (-10.3 %) | 4.2794 / 5.0073 (-14.5 %) |
+| fall_transition (ns) | -5.1 % | -18.0 % | +12.0 % | 0.0445 / 0.0481 (-7.6 %) | 2.0791 / 2.5356 (-18.0 %) |
+| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.2107 / 0.2030 pJ (+3.8 %); load 0.0500 pF: 0.2091 / 0.2143 pJ (-2.4 %); load 5.0000 pF: 0.2096 / 0.1553 pJ (+35.0 %) ||||
+| input capacitance A (pF) | ours 0.01421 (rise 0.01422, fall 0.01420) / kit 0.01364 (rise 0.01431, fall 0.01297): +4.2 % |||||
 | leakage | !A: 0.0447 / 0.0114 nW (+292.4 %); A: 0.0196 / 0.0140 nW (+40.5 %) |||||
 
 ## clkbuf_8
 
 | quantity | mean | min | max | at slew 0.1225 ns, load 0.0213 pF: ours / kit | at slew 0.1225 ns, max load: ours / kit |
 |---|---|---|---|---|---|
-| cell_rise (ns) | -0.2 % | -3.5 % | +1.3 % | 0.1631 / 0.1628 (+0.2 %) | 1.1925 / 1.1870 (+0.5 %) |
-| cell_fall (ns) | +4.4 % | +2.0 % | +8.9 % | 0.1909 / 0.1833 (+4.1 %) | 0.8412 / 0.8206 (+2.5 %) |
-| rise_transition (ns) | +11.1 % | +1.6 % | +38.7 % | 0.0617 / 0.0551 (+12.0 %) | 1.5380 / 1.5098 (+1.9 %) |
-| fall_transition (ns) | +12.8 % | +1.7 % | +49.9 % | 0.0497 / 0.0427 (+16.4 %) | 0.9046 / 0.8862 (+2.1 %) |
-| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0868 / 0.0814 pJ (+6.6 %); load 0.0213 pF: 0.0910 / 0.0874 pJ (+4.1 %); load 0.9091 pF: 0.0972 / 0.0767 pJ (+26.7 %) ||||
-| input capacitance A (pF) | ours 0.00428 (rise 0.00429, fall 0.00426) / kit 0.00392 (rise 0.00416, fall 0.00368): +9.2 % |||||
+| cell_rise (ns) | -0.3 % | -3.5 % | +1.3 % | 0.1628 / 0.1628 (-0.0 %) | 1.1925 / 1.1870 (+0.5 %) |
+| cell_fall (ns) | +4.5 % | +2.0 % | +8.8 % | 0.1909 / 0.1833 (+4.1 %) | 0.8410 / 0.8206 (+2.5 %) |
+| rise_transition (ns) | +8.1 % | +1.2 % | +20.9 % | 0.0601 / 0.0551 (+9.0 %) | 1.5380 / 1.5098 (+1.9 %) |
+| fall_transition (ns) | +9.7 % | +0.0 % | +25.4 % | 0.0468 / 0.0427 (+9.6 %) | 0.9046 / 0.8862 (+2.1 %) |
+| internal energy per cycle (rise + fall), slew 0.1225 ns | load 0.0005 pF: 0.0870 / 0.0814 pJ (+6.8 %); load 0.0213 pF: 0.0863 / 0.0874 pJ (-1.2 %); load 0.9091 pF: 0.0860 / 0.0767 pJ (+12.1 %) ||||
+| input capacitance A (pF) | ours 0.00428 (rise 0.00428, fall 0.00427) / kit 0.00392 (rise 0.00416, fall 0.00368): +9.2 % |||||
 | leakage | !A: 0.0218 / 0.0069 nW (+217.4 %); A: 0.0059 / 0.0075 nW (-22.0 %) |||||
 
 ## Diagnosis: buf_4 on a C-only extraction
@@ -72,29 +72,31 @@ The same cell extracted without resistance (char/extract_conly.tcl), input slew 
 
 | load (pF) | rise_transition R+C / C-only / kit (ns) | fall_transition R+C / C-only / kit (ns) | cell_rise R+C / C-only / kit (ns) |
 |---|---|---|---|
-| 0.0005 | 0.0257 / 0.0231 / 0.0187 | 0.0306 / 0.0272 / 0.0200 | 0.1187 / 0.1118 / 0.1130 |
-| 0.00161188 | 0.0309 / 0.0249 / 0.0219 | 0.0316 / 0.0293 / 0.0220 | 0.1222 / 0.1149 / 0.1164 |
-| 0.00519629 | 0.0392 / 0.0343 / 0.0309 | 0.0381 / 0.0326 / 0.0276 | 0.1320 / 0.1241 / 0.1262 |
-| 0.0167515 | 0.0717 / 0.0608 / 0.0595 | 0.0511 / 0.0453 / 0.0418 | 0.1594 / 0.1479 / 0.1512 |
-| 0.0540028 | 0.1797 / 0.1551 / 0.1561 | 0.0930 / 0.0806 / 0.0807 | 0.2380 / 0.2180 / 0.2221 |
-| 0.174092 | 0.5386 / 0.4694 / 0.4762 | 0.2338 / 0.1988 / 0.2071 | 0.4868 / 0.4401 / 0.4449 |
-| 0.561228 | 1.6981 / 1.4844 / 1.5124 | 0.7130 / 0.6031 / 0.6334 | 1.2864 / 1.1529 / 1.1665 |
+| 0.0005 | 0.0241 / 0.0193 / 0.0187 | 0.0260 / 0.0231 / 0.0200 | 0.1183 / 0.1120 / 0.1130 |
+| 0.00161188 | 0.0273 / 0.0220 / 0.0219 | 0.0280 / 0.0250 / 0.0220 | 0.1219 / 0.1152 / 0.1164 |
+| 0.00519629 | 0.0374 / 0.0306 / 0.0309 | 0.0334 / 0.0301 / 0.0276 | 0.1319 / 0.1240 / 0.1262 |
+| 0.0167515 | 0.0701 / 0.0588 / 0.0595 | 0.0483 / 0.0430 / 0.0418 | 0.1591 / 0.1479 / 0.1512 |
+| 0.0540028 | 0.1793 / 0.1546 / 0.1561 | 0.0917 / 0.0794 / 0.0807 | 0.2381 / 0.2182 / 0.2221 |
+| 0.174092 | 0.5385 / 0.4692 / 0.4762 | 0.2335 / 0.1982 / 0.2071 | 0.4870 / 0.4405 / 0.4449 |
+| 0.561228 | 1.6981 / 1.4843 / 1.5124 | 0.7129 / 0.6031 / 0.6334 | 1.2866 / 1.1531 / 1.1665 |
 
 ## Notes on the differences beyond 15 %
 
 Written by hand from the tables above (char/validation_notes.md); the numbers they quote are
 in the generated tables.
 
-1. **Output transitions of buf_4 and clkbuf_8 (ours up to +50 % at small loads, +12 % at the
-   largest).**  The diagnosis table shows the cause at all but the smallest loads: the same
-   buf_4 extracted without resistance lands within a few % of the kit (e.g. 0.1551 vs
-   0.1561 ns rise at 0.054 pF, 1.4844 vs 1.5124 ns at 0.56 pF), while the R+C netlist is
-   14-18 % slower.  The kit's tables behave like a capacitance-only extraction; ours keep the
-   resistance of li1/met1/poly (see tool-facts: R+C was 13-58 % slower in transition).  We
-   keep R+C on purpose.  At the smallest loads (0.5-5 fF) even the C-only netlist is
-   11-36 % slower than the kit, by 3-7 ps: there the edge is set by the cell's own output
-   node capacitance, which differs between Magic's extraction (every coupling capacitance
-   to the rails kept, cthresh 0) and whatever extraction the kit used.
+1. **Output transitions of buf_4 and clkbuf_8 (ours up to +28-30 % at small loads, +12 % at
+   the largest; means +15 % buf_4, +8-10 % clkbuf_8).**  The diagnosis table shows the cause at
+   all but the smallest loads: the same buf_4 extracted without resistance lands within a few %
+   of the kit (0.1546 vs 0.1561 ns rise at 0.054 pF, 1.4843 vs 1.5124 ns at 0.56 pF), while the
+   R+C netlist is 14-16 % slower.  The kit's tables behave like a capacitance-only extraction;
+   ours keep the resistance of li1/met1/poly (see tool-facts: R+C was 13-58 % slower in
+   transition).  We keep R+C on purpose.  At the smallest loads (0.5-5 fF) the C-only netlist
+   is within 0-15 % of the kit (up to 3 ps): there the edge is set by the cell's own output node
+   capacitance, which differs between Magic's extraction (every coupling capacitance to the
+   rails kept, cthresh 0) and whatever extraction the kit used.  (Until the bench's time step
+   was bounded by the load, a 20 ps step made these transitions 2-8 % higher still: char/bench.tcl
+   point_tran.)
 
 2. **buf_16 at 5 pF (ours 14-18 % faster: delay and transition).**  Not explained.  Leaving
    out the resistance would make ours faster still, so the extraction's R is not the cause;
@@ -114,9 +116,12 @@ in the generated tables.
    equivalent) lies between VPWR alone and VPWR + VPB; we count every supply, wells
    included.  These are femtowatt-to-picowatt figures, of no weight in a design.
 
-5. **Internal energy at the largest load (ours +17 to +45 %).**  The internal energy is the
-   supply energy minus C V^2; at 5 pF that is 0.23 pJ left of 16.4 pJ drawn.  The
-   differences (0.07 pJ buf_16, 0.02 pJ clkbuf_8, 0.008 pJ buf_4) are 0.4-0.7 % of the
-   total energy per cycle; at small and medium loads ours is within 2-10 % of the kit.
+5. **Internal energy at the largest load (ours +7 to +35 %).**  Ours stays flat over load, as an
+   internal energy should (buf_16: 0.211, 0.209, 0.210 pJ per cycle at 0.5 fF, 50 fF, 5 pF);
+   the kit's falls at its largest load (0.214 to 0.155 pJ for buf_16), where it is what is
+   left of 16.4 pJ drawn from the supply after C V^2.  Our bench takes the load's share as
+   C x VDD x the output's measured swing and the leakage from an operating point
+   (char/README.md), so a 5 pF edge not yet settled to the last mV does not move it.  At small
+   and medium loads ours is within 1-10 % of the kit.
 
 Bench: 3 cells x 49 arc points + input capacitance + leakage states at tt; `make char-validate` re-runs them when the netlists or the bench change.
