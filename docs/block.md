@@ -11,7 +11,7 @@ place, route and sign off in a real flow (issue 7). Figures from the last run ar
 
 ## The design
 
-`tests/cases/block/port_block.v`: 8 bidirectional bits and 4 output-only pads.
+`tests/cases/block/port_block.v`: 8 bidirectional bits and 6 output-only pads.
 Per bit the effective output enable is `oe[i] & goe` (synthesized logic; the global
 enable fans out through two structural inverter stages). Bits 0..3 are behavioural
 tri-states (`assign pad = oe ? dout : 1'bz`) that Yosys' `tribuf` turns into
