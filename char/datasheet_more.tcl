@@ -245,7 +245,7 @@ proc ds_esd {c picdir} {
     lappend M "every corner (as the ESD benches; diodes: their copies of the kit's cards, docs/reports/esd.md)."
     lappend M ""
     if {"CORE" in [dict keys [dict get $d pins]]} {
-        lappend M "The receiver on CORE is uxpadrow__buf_2 (its output at 5 fF)."
+        lappend M "The receiver on CORE is uxpadrow__schmitt_2 (its output at 5 fF)."
         lappend M "Bounds (issue 5): CORE peak <= $hi V, CORE minimum >= $lo V."
         lappend M ""
         lappend M "| corner | CORE peak (V) | CORE min (V) | PAD peak / min (V) | with ggnmos on PAD: CORE peak / min (V) | verdict |"
@@ -260,7 +260,7 @@ proc ds_esd {c picdir} {
         }
         set series {{1 "#999999" "source (open circuit)"} {2 "#1f77b4" "PAD"} {3 "#d62728" "CORE"}}
         set hl [list [list $hi "#d62728" "CORE peak bound $hi V"] [list $lo "#d62728" "CORE min bound $lo V"]]
-        set title "$c: PAD and CORE on the +5 V and -2 V steps (through [dict get $b RSRC] ohm, buf_2 on CORE)"
+        set title "$c: PAD and CORE on the +5 V and -2 V steps (through [dict get $b RSRC] ohm, schmitt_2 on CORE)"
     } else {
         lappend M "The models have no avalanche or snapback (docs/reports/esd.md): on the +5 V step the pad follows"
         lappend M "the source; on the -2 V step the drain junction and the channel conduct.  ggnmos alone on PAD:"

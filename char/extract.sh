@@ -30,6 +30,7 @@ for c in "$@"; do
        cp "$B/mag/$c.mag" "$B/char/mag/$c.mag"; mag=$B/char/mag/$c.mag;;
     esac
     echo "[extract rc] $c"
-    $MAGIC checks/extract.tcl "$mag" "$B/char/ext/$c.spice" rc > "$B/char/log/$c.ext.log" 2>&1
+    # reproducible extraction (same netlist on every run: checks/extract_rc.sh says why)
+    checks/extract_rc.sh "$mag" "$B/char/ext/$c.spice" > "$B/char/log/$c.ext.log" 2>&1 || true
     grep -qi "^\.subckt $c " "$B/char/ext/$c.spice" || { echo "char/extract.sh: extraction of $c failed (see $B/char/log/$c.ext.log)"; exit 1; }
 done

@@ -13,7 +13,7 @@ block-build: all
 test: block-build
 
 FLOW_HOME ?= /opt/orfs/flow
-block-orfs: all
+block-orfs: block-build
 	@flow/orfs/run.sh $(FLOW_HOME)
 
 block-report:

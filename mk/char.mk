@@ -14,10 +14,10 @@ CHAR_CORNERS := tt_025C_1v80 ss_125C_1v60 ff_n40C_1v95
 .PHONY: char char-build char-ext char-validate
 char-ext: $(CHAR_EXT)
 
-$(B)/char/ext/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds checks/extract.tcl char/extract.sh
+$(B)/char/ext/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds checks/extract.tcl checks/extract_rc.sh char/extract.sh
 	@char/extract.sh $(LIB)__$*
 
-$(B)/char/ext/sky130_fd_sc_hd__%.spice: checks/extract.tcl char/extract.sh char/hd_mag.tcl
+$(B)/char/ext/sky130_fd_sc_hd__%.spice: checks/extract.tcl checks/extract_rc.sh char/extract.sh char/hd_mag.tcl
 	@char/extract.sh sky130_fd_sc_hd__$*
 
 # the tests need the extracted netlists
@@ -72,7 +72,7 @@ $(B)/char/input/keeper/keeper.tsv: $(foreach c,$(DS_KEEPER),$(B)/mag/$(LIB)__$(c
 # the clamp bench exits 1 where a bound is missed (ff -40 C: a known miss, docs/reports/esd.md);
 # the datasheet reports the numbers against the bounds, so only a run that wrote no results fails
 # (the R+C netlists the bench reads; their rule is in mk/esd.mk, read after this file)
-$(B)/esd/results/clamp-%.txt: $(foreach c,esdsec ggnmos buf_2,$(B)/esd/rc/$(LIB)__$(c).spice) checks/esd/run.sh checks/esd/models.sh checks/esd/bounds.sh
+$(B)/esd/results/clamp-%.txt: $(foreach c,esdsec ggnmos schmitt_2,$(B)/esd/rc/$(LIB)__$(c).spice) checks/esd/run.sh checks/esd/models.sh checks/esd/bounds.sh
 	@echo "[datasheet] ESD clamp bench: $*"
 	@mkdir -p $(B)/esd
 	@k=$*; k=$${k%%-*}:$${k#*-}; checks/esd/run.sh clamp $$k > $(B)/esd/clamp-$*.log 2>&1; \

@@ -1,13 +1,13 @@
 # ESD cells (issue 5): R+C extraction for the benches, the benches, the report.
-#   make esd-rc       Magic R+C extraction of esdsec, ggnmos and the buf_2 receiver
+#   make esd-rc       Magic R+C extraction of esdsec, ggnmos and the schmitt_2 receiver
 #   make esd-report   every bench at every corner -> docs/reports/esd.md (committed)
 # `make test` runs the pass/fail benches (tests/lists/50-esd.sh) on esd-rc.
-ESD_RC := $(foreach c,esdsec ggnmos buf_2,$(B)/esd/rc/$(LIB)__$(c).spice)
+ESD_RC := $(foreach c,esdsec ggnmos schmitt_2,$(B)/esd/rc/$(LIB)__$(c).spice)
 .PHONY: esd-rc esd-report
 esd-rc: $(ESD_RC)
 test: $(ESD_RC)
 
-$(B)/esd/rc/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds checks/extract.tcl checks/esd/extract_rc.sh
+$(B)/esd/rc/$(LIB)__%.spice: $(B)/gds/$(LIB)__%.gds checks/extract.tcl checks/extract_rc.sh checks/esd/extract_rc.sh
 	@mkdir -p $(B)/esd/rc
 	@echo "[extract R+C] $*"
 	@checks/esd/extract_rc.sh $(B)/mag/$(LIB)__$*.mag $@ > $(B)/esd/rc/$*.log 2>&1 || { cat $(B)/esd/rc/$*.log; exit 1; }

@@ -4,7 +4,7 @@
 #   leak   CORNER CELL   DC leakage of esdsec or ggnmos: supply VDD with PAD (and CORE)
 #                        at 0 and VDD, supply 1.1 VDD with them at 0 and 1.1 VDD
 #   clamp  CORNER        +5 V and -2 V pad steps (1 ns edges) through 50 ohm:
-#                        esdsec + buf_2 receiver; ggnmos + esdsec + buf_2; ggnmos alone
+#                        esdsec + schmitt_2 receiver; ggnmos + esdsec + schmitt_2; ggnmos alone
 #                        (waveforms also in $B/esd/run/clamp-LIB-TEMP/clamp.dat: time and
 #                        v(s1) v(pad1) v(core1) v(pad2) v(core2) v(pad3) pairs, for the datasheets)
 #   delay  CORNER        extra PAD -> receiver output delay and input charge of esdsec
@@ -38,7 +38,7 @@ tag=$mode-$lib-$temp${cell:+-$cell}
 d=$B/esd/run/$tag${only:+-$only}
 rm -rf "$d"; mkdir -p "$d" "$B/esd/results"
 res=$B/esd/results/$tag${only:+-$only}.txt
-for c in esdsec ggnmos buf_2; do
+for c in esdsec ggnmos schmitt_2; do
     f=$B/esd/rc/uxpadrow__$c.spice
     [ $c = esdsec ] && f=$esdsec_net
     [ -s "$f" ] || { echo "ESD_FAIL $tag: no R+C netlist $f (run make test or make esd-rc)"; exit 2; }
@@ -68,16 +68,16 @@ deck_head() {
 .include esd_models.spice
 .include esdsec.spice
 .include ggnmos.spice
-.include buf_2.spice
+.include schmitt_2.spice
 .temp $temp
 EOF
 }
 bench_models "$d/esd_models.spice" || { echo "ESD_FAIL $tag: bench models"; exit 2; }
 prep "$esdsec_net" "$d/esdsec.spice"
 prep "$B/esd/rc/uxpadrow__ggnmos.spice" "$d/ggnmos.spice"
-prep "$B/esd/rc/uxpadrow__buf_2.spice" "$d/buf_2.spice"
+prep "$B/esd/rc/uxpadrow__schmitt_2.spice" "$d/schmitt_2.spice"
 cp "$PDK_ROOT/$PDK/libs.tech/combined/spinit" "$d/.spiceinit"
-E=$d/esdsec.spice G=$d/ggnmos.spice R=$d/buf_2.spice
+E=$d/esdsec.spice G=$d/ggnmos.spice R=$d/schmitt_2.spice
 
 # a point list for leak: "vpwr pad" pairs
 POINTS="$VDD:0 $VDD:$VDD $VDD_HI:0 $VDD_HI:$VDD_HI"

@@ -17,6 +17,9 @@ That Tcl is the source: the GDS, LEF and netlists are built from it.
 The tools come with the machine (magic 8.3, netgen 1.5, klayout 0.30 with its Python at
 /opt/eda/bin/python, xschem, tclsh) and the kit at `PDK_ROOT=/opt/pdk`, `PDK=sky130A`.
 Nothing is fetched.  `.ci/run` checks that they are there, then runs the two commands.
+`make datasheets` (not part of the tests) also needs `rsvg-convert` (Debian package
+librsvg2-bin) to turn the SVG plots into PNG/PDF; `.ci/run` does not install it.
+`make block-orfs` needs OpenROAD-flow-scripts at `FLOW_HOME` (default /opt/orfs/flow).
 
 ## The template
 

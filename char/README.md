@@ -82,7 +82,13 @@ a tt Liberty copy with inv_2's cell_rise[4][4] halved (caught by `char-equal` an
 Ours come from `$B/mag/CELL.mag` (built by `make`; copied to `$B/char/mag` so Magic's
 .ext files stay out of `$B/mag`).  Kit hd cells are read from
 `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` (read-only) and saved
-as .mag.  Both are then extracted by the same `checks/extract.tcl ... rc` (R and C).
+as .mag.  Both are then extracted by the same `checks/extract.tcl ... rc` (R and C),
+run through `checks/extract_rc.sh`: Magic orders (and so sums) coupling capacitances by
+memory address, so two plain runs give netlists whose last digits differ, and the Liberty
+tables moved in their fifth digit between runs (found when `char-equal` failed on a clean
+2-core clone).  `extract_rc.sh` runs Magic with address randomization off (`setarch -R`),
+an empty environment and copies at fixed-length paths; 39 cells extracted twice in
+parallel and once from another checkout gave identical netlists.
 
 ## 2. Describe the cell: `cells/<short>/char.tcl`
 

@@ -53,7 +53,7 @@ A source steps 0 -> +5 V (1 ns edge, held 39 ns) and 0 -> -2 V (held 39 ns) thro
 into PAD, R+C extraction, the kit's models and temperature of each corner with VPWR at 1.8 V at
 every corner (as the ESD benches; diodes: their copies of the kit's cards, docs/reports/esd.md).
 
-The receiver on CORE is uxpadrow__buf_2 (its output at 5 fF).
+The receiver on CORE is uxpadrow__schmitt_2 (its output at 5 fF).
 Bounds (issue 5): CORE peak <= 2.6 V, CORE minimum >= -0.8 V.
 
 | corner | CORE peak (V) | CORE min (V) | PAD peak / min (V) | with ggnmos on PAD: CORE peak / min (V) | verdict |
