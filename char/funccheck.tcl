@@ -56,7 +56,9 @@ for {set i 1} {$i < [llength $argv]} {incr i} {
     if {$a eq "-corners"} { set corners [split [lindex $argv [incr i]] ,] } else { lappend cells $a }
 }
 if {![llength $cells]} { set cells [char::our_cells] }
-set work [file join $char::B char func]
+# a folder per process: the planted cases run this script beside the real check, on
+# other Verilog, and a shared testbench/vvp let one compile what the other simulated
+set work [file join $char::B char func [pid]]
 file mkdir $work
 
 set pts {}
@@ -135,4 +137,5 @@ dict for {c tab} $vt {
     }
 }
 puts "funccheck: $checks output values compared over [dict size $vt] cells at $corners, $fails differ"
+file delete -force $work
 exit [expr {$fails || $nologic_fail ? 1 : 0}]
