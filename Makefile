@@ -21,7 +21,7 @@ JOBS       ?= $(shell nproc)
 
 ALL_CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
 CELLS      := $(if $(CELL),$(CELL),$(ALL_CELLS))
-KIT        := template/kit.tcl template/template.tcl template/build_cell.tcl
+KIT        := $(wildcard template/kit*.tcl) template/template.tcl template/build_cell.tcl
 
 .PHONY: all cells test drc lvs xor lefcheck lef docs reference clean ci-report
 all: cells $(B)/lef/$(LIB).lef $(B)/cdl/$(LIB).cdl
