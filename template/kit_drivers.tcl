@@ -26,6 +26,8 @@ namespace eval uxp {
         x_bar_y1          2.38
         li_space          0.17
         diff_space        0.27
+        res_side          0.60
+        res_yc            3.90
     }
 }
 
@@ -159,10 +161,23 @@ proc uxp::route_pg {pre out xg} {
     m1 [expr {$c2-0.115}] [expr {$y-0.115}] $xg [expr {$y+0.115}]
 }
 
-# The output pin X: on the drain bar, a 0.23 um square centred on drain column c
+# A non-inverting pad driver: the split pre-driver (NMOS pair wn_pre, PMOS pair
+# wp_pre, each a hard L 0.15 and a gentle L 0.30 finger) at the first li1
+# column, the gap column, an output stage of nf fingers (wn, wp) and the NG/PG
+# routes between them.  Returns {pre ost} for the pins.
+proc uxp::split_driver {wn_pre wp_pre nf wn wp} {
+    set pre [split_predriver [col 0] [t diff_x0] \
+        [list w $wn_pre l 0.15] [list w $wn_pre l 0.30] [list w $wp_pre l 0.30] [list w $wp_pre l 0.15]]
+    set xg [gap_col [dict get $pre x1]]
+    set ost [output_stage [after_gap $xg] $nf $wn $wp]
+    route_ng $pre $ost $xg
+    route_pg $pre $ost $xg
+    return [dict create pre $pre ost $ost]
+}
+
+# An output pin (X, or Z of the tri-state): on the drain bar, a 0.23 um square centred on drain column c
 proc uxp::drive_pin {name c} {
     variable D
-    set y [expr {($D(x_bar_y0) + $D(x_bar_y1)) / 2.0}]
     pin $name metal1 [list [expr {$c-0.115}] $D(x_bar_y0) [expr {$c+0.115}] $D(x_bar_y1)] output signal
 }
 
@@ -200,7 +215,6 @@ proc uxp::tristate_driver {s} {
     set p1 [fix_cols [pfet [expr {$g1+$off}] w $wp l $lp nf 1]]
     set n2 [fix_cols [nfet [expr {$g2+$off}] w $wn nf 1]]
     set p2 [fix_cols [pfet [expr {$g2+$off}] w $wp l $lp nf 1]]
-    foreach d [list $ni $pi $n1 $p1 $n2 $p2] { lappend cs [dict get $d cols] }
     # inverter: sources left, drains (OEB) right
     lassign [dict get $ni cols] is id
     to_rail $ni [list $is]; to_rail $pi [list $is]
@@ -285,8 +299,7 @@ proc uxp::tristate_driver {s} {
 # MOS corner dependence) dominates, so the edge holds across corners.  The
 # resistor lies in the upper (psdm) band right of the output stage, kept
 # res_side from the stage's diffusion and from the cell edge (rpm.3 + rpm.6 +
-# nsd.5a, as the ESD cell measures it).
-namespace eval uxp { variable D; set D(res_side) 0.60; set D(res_yc) 3.90 }
+# nsd.5a, as the ESD cell measures it); res_yc is the resistor's centre line.
 # x: left edge of the resistor's poly; p: res_po parameters.  Joins the output
 # stage's drain bar to the left head; returns the res_po dict.
 proc uxp::series_res {ost x p} {

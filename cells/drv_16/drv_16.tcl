@@ -5,12 +5,8 @@
 #   output: NMOS 7 x 0.95 um, PMOS 7 x 2.00 um (L 0.15)
 uxp::cell_begin uxpadrow__drv_16 13
 uxp::nwell_band
-set pre [uxp::split_predriver [uxp::col 0] [uxp::t diff_x0] \
-    {w 1.30 l 0.15} {w 1.30 l 0.30} {w 2.00 l 0.30} {w 2.00 l 0.15}]
-set xg [uxp::gap_col [dict get $pre x1]]
-set ost [uxp::output_stage [uxp::after_gap $xg] 7 0.95 2.00]
-uxp::route_ng $pre $ost $xg
-uxp::route_pg $pre $ost $xg
+set drv [uxp::split_driver 1.30 2.00 7 0.95 2.00]
+set pre [dict get $drv pre]; set ost [dict get $drv ost]
 uxp::bar_pin A [uxp::col 2] $pre
 uxp::drive_pin X [lindex [dict get $ost drains] 1]
 uxp::power_pins

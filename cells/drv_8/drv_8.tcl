@@ -5,12 +5,8 @@
 #   output: NMOS 4 x 1.00 um, PMOS 4 x 2.00 um (L 0.15)
 uxp::cell_begin uxpadrow__drv_8 10
 uxp::nwell_band
-set pre [uxp::split_predriver [uxp::col 0] [uxp::t diff_x0] \
-    {w 0.80 l 0.15} {w 0.80 l 0.30} {w 1.20 l 0.30} {w 1.20 l 0.15}]
-set xg [uxp::gap_col [dict get $pre x1]]
-set ost [uxp::output_stage [uxp::after_gap $xg] 4 1.00 2.00]
-uxp::route_ng $pre $ost $xg
-uxp::route_pg $pre $ost $xg
+set drv [uxp::split_driver 0.80 1.20 4 1.00 2.00]
+set pre [dict get $drv pre]; set ost [dict get $drv ost]
 uxp::bar_pin A [uxp::col 2] $pre
 uxp::drive_pin X [lindex [dict get $ost drains] 0]
 uxp::power_pins

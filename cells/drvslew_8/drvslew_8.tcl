@@ -5,12 +5,8 @@
 set RES {type res_high_po_1p41 w 1.41 l 3.0}
 uxp::cell_begin uxpadrow__drvslew_8 29
 uxp::nwell_band
-set pre [uxp::split_predriver [uxp::col 0] [uxp::t diff_x0] \
-    {w 0.80 l 0.15} {w 0.80 l 0.30} {w 1.20 l 0.30} {w 1.20 l 0.15}]
-set xg [uxp::gap_col [dict get $pre x1]]
-set ost [uxp::output_stage [uxp::after_gap $xg] 4 0.80 2.00]
-uxp::route_ng $pre $ost $xg
-uxp::route_pg $pre $ost $xg
+set drv [uxp::split_driver 0.80 1.20 4 0.80 2.00]
+set pre [dict get $drv pre]; set ost [dict get $drv ost]
 set xr [expr {[dict get [dict get $ost n] x1] + $uxp::D(res_side) + 0.4}]
 set r [uxp::series_res $ost $xr $RES]
 uxp::bar_pin A [uxp::col 2] $pre

@@ -8,5 +8,5 @@ set tri [uxp::tristate_driver {inv {0.50 0.60} nor {1.30 2.00 0.30} nand {0.80 2
 uxp::input_pin OE [dict get $tri g0]
 uxp::input_pin A [dict get $tri g2]
 set ost [dict get $tri ost]
-uxp::pin Z metal1 [list [expr {[lindex [dict get $ost drains] 0]-0.115}] $uxp::D(x_bar_y0) [expr {[lindex [dict get $ost drains] 0]+0.115}] $uxp::D(x_bar_y1)] output signal
+uxp::drive_pin Z [lindex [dict get $ost drains] 0]
 uxp::power_pins
