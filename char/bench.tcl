@@ -599,6 +599,27 @@ proc char::nproc {} {
     return $n
 }
 
+# the kit's spinit in dir, plus one thread per ngspice (its default of 2 threads
+# doubled the CPU time for the same results; we run one process per core instead).
+# Several processes may write one folder's: to a private name, then renamed.
+proc char::write_spiceinit {dir} {
+    set fh [open [file join $::char::pdk_root $::char::pdk libs.tech combined spinit]]; set si [read $fh]; close $fh
+    set tmp [file join $dir .spiceinit.[pid]]
+    set fh [open $tmp w]; puts -nonewline $fh $si; puts $fh "set num_threads=1"; close $fh
+    file rename -force $tmp [file join $dir .spiceinit]
+}
+
+# one ngspice batch run of deck file f in its own folder; returns its output
+proc char::ngspice_batch {f} {
+    set dir [file dirname $f]
+    write_spiceinit $dir
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]; cd $dir
+    catch {exec ngspice -b [file tail $f] 2>@1} txt
+    cd $here
+    return $txt
+}
+
 proc char::run_once {pts o attempt} {
     variable B
     # a folder per process and attempt, so concurrent runs never share deck files;
@@ -606,10 +627,7 @@ proc char::run_once {pts o attempt} {
     set dir [file join $B char run [dict get $o -tag].[pid]]
     if {$attempt > 0} { append dir _retry$attempt }
     file mkdir $dir
-    # the kit's spinit, plus one thread per ngspice (its default of 2 threads doubled the
-    # CPU time for the same results; we run one process per core instead)
-    set fh [open [file join $::char::pdk_root $::char::pdk libs.tech combined spinit]]; set si [read $fh]; close $fh
-    set fh [open [file join $dir .spiceinit] w]; puts -nonewline $fh $si; puts $fh "set num_threads=1"; close $fh
+    write_spiceinit $dir
     # group: cell, corner, kind (tran or op); then chunks
     set groups [dict create]
     foreach p $pts {

@@ -128,15 +128,7 @@ proc char::crowbar {cell corner load {side {}} {slew 0.1}} {
     set L [lmap l $L {regsub -all {i\((vcb_[np]_[0-9]+)\)} $l {i(v.x1.\1)}}]
     set f [file join $dir [short $cell]_${corner}_${load}_$slew.sp]
     set fh [open $f w]; puts $fh [join $L \n]; close $fh
-    set fh [open [file join $::char::pdk_root $::char::pdk libs.tech combined spinit]]; set si [read $fh]; close $fh
-    # (written by several processes at once: to a private name, then renamed)
-    set tmp [file join $dir .spiceinit.[pid]]
-    set fh [open $tmp w]; puts -nonewline $fh $si; puts $fh "set num_threads=1"; close $fh
-    file rename -force $tmp [file join $dir .spiceinit]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]; cd $dir
-    catch {exec ngspice -b [file tail $f] 2>@1} txt
-    cd $here
+    set txt [ngspice_batch $f]
     set fh [open [file rootname $f].log w]; puts $fh $txt; close $fh
     if {![regexp -line {^CB (.*)$} $txt -> r] || [llength [lmap {k v} $r {if {[string is double -strict $v]} continue; set v}]]} {
         error "crowbar $cell $corner $load: no result (see [file rootname $f].log)"

@@ -130,11 +130,7 @@ foreach c [cells_all] {
         file mkdir $dir
         set f [file join $dir [char::short $c]_$k.sp]
         set fh [open $f w]; puts $fh [join [zleak_deck $c $k] \n]; close $fh
-        set fh [open [file join $char::pdk_root $char::pdk libs.tech combined spinit]]; set si [read $fh]; close $fh
-        set fh [open [file join $dir .spiceinit] w]; puts -nonewline $fh $si; close $fh
-        set here [pwd]; cd $dir
-        catch {exec ngspice -b [file tail $f] 2>@1} txt
-        cd $here
+        set txt [char::ngspice_batch $f]
         foreach line [split $txt \n] {
             if {[regexp {^ZL (\S+) (\S+) (\S+)$} $line -> a z i]} {
                 if {![string is double -strict $i]} { error "zleak $c $k: $line" }
