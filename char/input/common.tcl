@@ -7,7 +7,6 @@ if {![info exists ::env(PDK)]} { set ::env(PDK) sky130A }
 set PDKT $::env(PDK_ROOT)/$::env(PDK)
 # one thread per ngspice: runs go in parallel, OpenMP threads would only contend
 set ::env(OMP_NUM_THREADS) 1
-set MAGIC [list magic -dnull -noconsole -rcfile $PDKT/libs.tech/magic/$::env(PDK).magicrc]
 # sign-off corners: name process temp vdd
 set CORNERS {
     tt25   tt   25 1.80
@@ -41,12 +40,12 @@ proc cell_area {cell} {
 }
 # R+C extraction into dir; returns {netlist-path port-list}
 proc extract_rc {cell dir} {
-    global ROOT MAGIC
+    global ROOT
     file mkdir $dir
     set out [file join $dir $cell.rc.spice]
     if {![file exists $out] || [file mtime $out] < [file mtime [cell_mag $cell]]} {
         puts "  extracting $cell (R+C)"; flush stdout
-        exec {*}$MAGIC $ROOT/checks/extract.tcl [cell_mag $cell] $out rc > $dir/$cell.extract.log 2>@1
+        exec $ROOT/checks/extract_rc.sh [cell_mag $cell] $out > $dir/$cell.extract.log 2>@1
     }
     set h [open $out]; set t [read $h]; close $h
     if {![regexp -line "^\\.subckt $cell (.*)$" $t -> ports]} { error "no .subckt $cell in $out" }

@@ -25,7 +25,7 @@ case $src in
 esac
 cell=$(basename "$mag" .mag)
 echo "hyst: extracting $cell (R+C)"
-$MAGIC "$here/checks/extract.tcl" "$mag" "$out/$cell.rc.spice" rc > "$out/extract.log" 2>&1
+"$here/checks/extract_rc.sh" "$mag" "$out/$cell.rc.spice" > "$out/extract.log" 2>&1 || true
 [ -s "$out/$cell.rc.spice" ] || { echo "HYST_FAIL $cell: extraction failed ($out/extract.log)"; exit 1; }
 # instance line from the extracted port order
 ports=$(grep -m1 -i "^\.subckt $cell " "$out/$cell.rc.spice" | cut -d' ' -f3-)

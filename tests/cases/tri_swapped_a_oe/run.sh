@@ -15,8 +15,7 @@ sim)
     rm -rf "$D"; mkdir -p "$D/char/ext"
     magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
         template/build_cell.tcl "$(realpath $src)" "$D/cell" > "$D/build.log" 2>&1
-    magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
-        checks/extract.tcl "$D/cell/mag/uxpadrow__ebuf_8.mag" "$D/char/ext/uxpadrow__ebuf_8.spice" rc > "$D/extract.log" 2>&1
+    checks/extract_rc.sh "$D/cell/mag/uxpadrow__ebuf_8.mag" "$D/char/ext/uxpadrow__ebuf_8.spice" > "$D/extract.log" 2>&1 || true
     grep -qi "^\.subckt uxpadrow__ebuf_8 " "$D/char/ext/uxpadrow__ebuf_8.spice" || { echo "extraction failed: $D/extract.log"; exit 2; }
     B=$D exec tclsh char/funccheck.tcl verilog ebuf_8;;
 *) echo "usage: $0 lvs|sim"; exit 2;;
